@@ -24,6 +24,15 @@ build/xschem/%.spice: cells/$$*/$$*.sch
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# LAYOUT
+# Each drawn cell has a Magic Tcl script beside its schematic that writes NAME.gds where it runs.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: cells/$$*/$$*.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@
+
 # LOGIC
 logic: build/logic/osc_counter build/logic/osc_counter_tb build/logic/osc_counter_reset_tb
 
@@ -52,3 +61,12 @@ signoff: setup all
 
 clean:
 	rm -rf build
+
+# RUNS OUTSIDE CI
+.PHONY: mode-change crossings
+MODE_CORNERS := tt ss_cold ff_hot
+
+mode-change: netlists logic
+	for corner in $(MODE_CORNERS); do \
+	    signoff sim runs/mode_change.toml mode_change --corner $$corner || exit 1; \
+	done

@@ -19,6 +19,7 @@ KICK_TIME = 5e-6
 TM_TO_KICK = 10e-6
 DECAY = 100e-6  # tm low after a code change, for the ring and the replica bias to settle
 POWER_UP = 80e-6  # the tail bias is within 0.07 mV of its final value 60 us after a fast supply ramp
+SETTLED = RESET_RELEASE + 1e-6  # first free moment of a run that starts from its operating point
 CLOCK_LEAD = 2e-6  # clock running before start and after the window
 
 
@@ -62,6 +63,11 @@ class Wave:
         return "pwl(%s)" % " ".join("%.12g %.12g" % point for point in self.points)
 
 
+def rail(level, power_up):
+    """A level that ramps up with the supply, or stands from the operating point."""
+    return Wave().ramp(0, level, RAMP) if power_up else Wave(level)
+
+
 def clock_fall(moment):
     """First falling clock edge at or after a moment."""
     period = 1 / CLOCK_HZ
@@ -70,21 +76,25 @@ def clock_fall(moment):
 
 
 class Stimulus:
-    """Tester sequence: supply ramp, reset, code, test-mode counts, input signal."""
+    """Tester sequence: supply, reset, code, test-mode counts, input signal.
 
-    def __init__(self, vdd, code):
+    With power_up the supply, code and references ramp up from 0 and the first count waits
+    POWER_UP; without it the run starts from the operating point at full supply."""
+
+    def __init__(self, vdd, code, power_up=True, reference=False):
         self.vdd = vdd
-        self.supply = Wave().ramp(0, vdd, RAMP)
+        self.power_up = power_up
+        self.reference = reference
+        self.supply = rail(vdd, power_up)
         self.reset = Wave().set(RESET_RELEASE, vdd)
         self.tm = Wave()
         self.start = Wave()
         self.kick = Wave()
-        self.bits = [Wave() for _ in range(5)]
-        self.code = None
-        self.set_code(0.0, code, RAMP)
+        self.bits = [rail(vdd * ((code >> bit) & 1), power_up) for bit in range(5)]
+        self.code = code
         self.counts = []
         self.clocked = []
-        self.free = POWER_UP
+        self.free = POWER_UP if power_up else SETTLED
 
     def set_code(self, moment, code, edge=EDGE):
         for bit, wave in enumerate(self.bits):
@@ -143,14 +153,28 @@ class Stimulus:
             # edge falls on CLOCK_START plus a whole number of periods
             ".model kaupass_tester_osc d_osc cntl_array=[0 2] freq_array=[%g %g] duty_cycle=0.5 "
             "init_phase=180 rise_delay=1e-10 fall_delay=1e-10" % (CLOCK_HZ, CLOCK_HZ),
-            ".model kaupass_tester_gate adc_bridge in_low=0.4 in_high=0.6",
+            ".model kaupass_tester_gate adc_bridge in_low=0.5 in_high=0.5",
             ".model kaupass_tester_and d_and rise_delay=1e-10 fall_delay=1e-10",
-            ".model kaupass_tester_read adc_bridge in_low=%g in_high=%g" % (0.4 * self.vdd, 0.6 * self.vdd),
+            ".model kaupass_tester_read adc_bridge in_low=%g in_high=%g" % (self.vdd / 2, self.vdd / 2),
             ".model kaupass_tester_not d_inverter rise_delay=1e-10 fall_delay=1e-10",
             ".model kaupass_tester_one d_pullup",
             ".model kaupass_tester_flop d_dff clk_delay=1e-10 reset_delay=1e-10",
             ".model kaupass_tester_driver dac_bridge out_low=0 out_high=%g out_undef=%g input_load=1f "
             "t_rise=%g t_fall=%g" % (self.vdd, self.vdd / 2, EDGE, EDGE),
+        ] + (self.step_limit() if self.reference else [])
+
+    def step_limit(self):
+        """Reference runs only: a 250 MHz ramp on a spare node, gated like the clock but over the
+        whole window, puts a breakpoint every 2 ns, so no step inside a window exceeds 2 ns."""
+        return [
+            "aclkfine clkctl finefree kaupass_tester_fine",
+            "aclkfineand [finefree clkopen] fined kaupass_tester_and",
+            "aclkfinedrv [fined] [fine] kaupass_tester_ramp",
+            "Rfine fine 0 1meg",
+            ".model kaupass_tester_fine d_osc cntl_array=[0 2] freq_array=[250e6 250e6] duty_cycle=0.5 "
+            "init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
+            ".model kaupass_tester_ramp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f "
+            "t_rise=1.9e-9 t_fall=1.9e-9",
         ]
 
     def sources(self, signal="0"):
@@ -169,7 +193,7 @@ class Stimulus:
 
         # Source of the tester, 10 kohm each side, common mode vdd/2
         lines += [
-            "Vcm srccm 0 %s" % Wave().ramp(0, vcm, RAMP).spice(),
+            "Vcm srccm 0 %s" % rail(vcm, self.power_up).spice(),
             "Vkick kick 0 %s" % self.kick.spice(),
             "Bsp srcp 0 v = v(srccm) + (v(kick) + %s)/2" % signal,
             "Bsn srcn 0 v = v(srccm) - (v(kick) + %s)/2" % signal,
@@ -179,11 +203,11 @@ class Stimulus:
         return lines
 
 
-def adc_load(vdd, track_only=True, period=1e-6):
+def adc_load(vdd, track_only=True, period=1e-6, power_up=True):
     """Sampling network on both outputs, tracking, or sampling at 1 MS/s."""
-    vmid = "Vmid vmid 0 %s" % Wave().ramp(0, vdd / 2, RAMP).spice()
+    vmid = "Vmid vmid 0 %s" % rail(vdd / 2, power_up).spice()
     if track_only:
-        phases = ["Vphi phi 0 %s" % Wave().ramp(0, vdd, RAMP).spice(), "Vphib phib 0 0", "Vreset reset 0 0"]
+        phases = ["Vphi phi 0 %s" % rail(vdd, power_up).spice(), "Vphib phib 0 0", "Vreset reset 0 0"]
     else:
         # 500 ns tracking, 10 ns gaps either side of the reset
         half = period / 2
@@ -268,34 +292,40 @@ def typical_frequency(code):
     return 92.7e3 * (30 + code) / 44
 
 
-def counts(corner, name, codes, temp=27.0, windows=None):
+def counts(corner, name, codes, temp=27.0, windows=None, power_up=True, reference=False):
     """Counts at the codes given, successive in one transient, decoded from the frames.
 
-    Without windows, each window allows a ring 30% slower than typical at its code.
+    Without windows, each window allows a ring 30% slower than typical at its code. A reference
+    run steps at most 2 ns inside the windows.
     """
-    stimulus = Stimulus(corner.vdd, codes[0])
+    stimulus = Stimulus(corner.vdd, codes[0], power_up, reference)
     if windows is None:
         windows = [window_for(typical_frequency(code), 0.7) for code in codes]
     for code, window in zip(codes, windows):
         stimulus.count(code, window)
     stop = stimulus.free
-    lines = stimulus.sources() + adc_load(corner.vdd) + [
-        ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm)",
+    lines = stimulus.sources() + adc_load(corner.vdd, power_up=power_up) + [
+        ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm) v(xdut.osc)",
         ".options klu",
         ".control",
         "set num_threads=1",
         "tran 20n %g 0 50n" % stop,
-        "wrdata %s.txt v(clk) v(sdo) v(done) v(xdut.nodep)-v(xdut.noden) v(tm)" % name,
+        "wrdata %s.txt v(clk) v(sdo) v(done) v(xdut.nodep)-v(xdut.noden) v(tm) v(xdut.osc)" % name,
     ] + draw_lines(name) + [
         ".endc",
     ]
     run(corner, deck(corner, name, lines, temp))
-    wave = table(corner, name + ".txt", ["clk", "sdo", "done", "node", "tm"])
+    wave = table(corner, name + ".txt", ["clk", "sdo", "done", "node", "tm", "osc"])
     results = []
     for code, start, end in stimulus.counts:
         inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
         value = frame.decode(wave["time"][inside], wave["clk"][inside], wave["sdo"][inside],
                              wave["done"][inside], corner.vdd)
+
+        # The ring's own edges give the count within one, so a lost or extra edge shows here.
+        ring = frame.replay(wave["time"][inside], wave["clk"][inside], wave["osc"][inside], start, corner.vdd)
+        if abs(value - ring) > 1:
+            raise BenchError("count %d at code %d, but the osc and clk waveforms give %d" % (value, code, ring))
         results.append((code, value, start, end))
     return results, wave
 
@@ -326,11 +356,11 @@ def check_draws(corner):
 TRIM_TEMP = 27.0
 
 
-def trim(corner, offset):
+def trim(corner, offset, power_up=True):
     """Trim at 27 C. Returns the result and the check counts by code, each as (count, wave)."""
     from kaupass import tester
 
-    fitted, _ = counts(corner, "count_fit", list(tester.FIT_CODES), temp=TRIM_TEMP)
+    fitted, _ = counts(corner, "count_fit", list(tester.FIT_CODES), temp=TRIM_TEMP, power_up=power_up)
     queued = [count for _, count, _, _ in fitted]
     checks = {}
 
@@ -341,7 +371,7 @@ def trim(corner, offset):
         # The fit predicts the check count, so its window allows only a 10% miss.
         fit = tester.fit_readings([(code, count) for code, count, _, _ in fitted])
         window = window_for(fit.frequency(code), 0.9)
-        checked, wave = counts(corner, "count_check", [code], temp=TRIM_TEMP, windows=[window])
+        checked, wave = counts(corner, "count_check", [code], temp=TRIM_TEMP, windows=[window], power_up=power_up)
         checks[code] = (checked[0], wave)
         return checked[0][1]
 

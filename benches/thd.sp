@@ -16,30 +16,35 @@ Csdo sdo 0 1p
 Cdone done 0 1p
 
 * SUPPLY, CODE AND TESTER PINS
-Vdd vdd 0 pwl(0 0 10u {vdd})
+* The run starts from the operating point at full supply, so it spends no time points on a
+* power-up. Reset is still pulsed to bring the counter out of its unknown state.
+Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcode0 code0 0 pwl(0 0 10u {vdd*bit0})
-Vcode1 code1 0 pwl(0 0 10u {vdd*bit1})
-Vcode2 code2 0 pwl(0 0 10u {vdd*bit2})
-Vcode3 code3 0 pwl(0 0 10u {vdd*bit3})
-Vcode4 code4 0 pwl(0 0 10u {vdd*bit4})
+Vcode0 code0 0 {vdd*bit0}
+Vcode1 code1 0 {vdd*bit1}
+Vcode2 code2 0 {vdd*bit2}
+Vcode3 code3 0 {vdd*bit3}
+Vcode4 code4 0 {vdd*bit4}
 Vtm tm 0 0
 Vstart start 0 0
-Vrst rst_n 0 pwl(0 0 12u 0 12.002u {vdd})
+Vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 Vclk clk 0 0
 
-* 10 kHz THROUGH 10 KOHM, 200 MVPP DIFFERENTIAL
-Vcm srccm 0 pwl(0 0 10u {vdd/2})
-Bsp srcp 0 v = v(srccm) + (time > 12u ? tone/2*sin(2*pi*1e4*(time-12u)) : 0)
-Bsn srcn 0 v = v(srccm) - (time > 12u ? tone/2*sin(2*pi*1e4*(time-12u)) : 0)
+* 10 KHZ THROUGH 10 KOHM, 200 MVPP DIFFERENTIAL
+Vcm srccm 0 {vdd/2}
+Vsp srcp srccm sin(0 {tone/2} 1e4 0)
+Vsn srccm srcn sin(0 {tone/2} 1e4 0)
 Rsp srcp inp 10k
 Rsn srcn inn 10k
 
 * ADC SAMPLING AT 1 MS/S, 500 NS TRACKING
-Vmid vmid 0 pwl(0 0 10u {vdd/2})
-Vphi phi 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-Vphib phib 0 pulse({vdd} 0 0 2n 2n 498n 1u)
-Vreset reset 0 pulse(0 {vdd} 510n 2n 2n 478n 1u)
+* The sampler tracks until 30 us, when the tone's onset has decayed to 2e-5 of itself (the
+* slowest pole has 2.7 us), and then samples with the first hold at 30.5 us. Before that its
+* edges would cut the step for no sample.
+Vmid vmid 0 {vdd/2}
+Vphi phi 0 pulse({vdd} 0 30.5u 2n 2n 498n 1u)
+Vphib phib 0 pulse(0 {vdd} 30.5u 2n 2n 498n 1u)
+Vreset reset 0 pulse(0 {vdd} 30.51u 2n 2n 478n 1u)
 xadcp outp topp phi phib reset vmid vdd vss adc_side
 xadcn outn topn phi phib reset vmid vdd vss adc_side
 
@@ -48,9 +53,8 @@ xadcn outn topn phi phib reset vmid vdd vss adc_side
 .control
 set num_threads=1
 * 50 ns maximum step: the sampling edges are breakpoints, so the held value is taken at the
-* switch edge whatever the step. At tt, code 0 (signoff sim, 2026-12-24), 10 ns gave -57.52 dBc
-* and the same deck at 50 ns -57.51 dBc.
-tran 10n 192u 0 50n
+* switch edge whatever the step.
+tran 10n 130u 0 50n
 wrdata thd.txt v(topp)-v(topn) v(phi)
 .endc
 .end

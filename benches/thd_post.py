@@ -10,7 +10,7 @@ from kaupass import measure
 
 RATE = 1e6
 TRACK = 500e-9
-BEGIN = 92e-6  # 12 us to reset release and 80 us for the tail bias to settle
+BEGIN = 30e-6  # the deck starts from its operating point and holds first at 30.5 us
 SAMPLES = 100  # one period of 10 kHz, coherent
 
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Trim at 27 C by the tester procedure, then AC, noise and a count at the run's temperature."""
+"""Trim at 27 C by the tester procedure, then AC, noise and a count at the run's temperature.
+
+Every transient starts from the operating point at full supply; the function bench covers the
+power-up."""
 import os
 import sys
 
@@ -61,7 +64,7 @@ def ring_amplitudes(wave, start, end, vdd):
 
 def main():
     corner = bench.Corner()
-    result, checks = bench.trim(corner, OFFSET)
+    result, checks = bench.trim(corner, OFFSET, power_up=False)
     readings = dict(result.readings)
 
     # Count at the run's temperature with that code, allowing for 15% of drift. At 27 C with the
@@ -72,7 +75,8 @@ def main():
     else:
         expected = tester.Fit(result.slope, result.intercept).frequency(result.code)
         window = bench.window_for(expected, 0.85)
-        measured, wave = bench.counts(corner, "count_run", [result.code], temp=corner.temp, windows=[window])
+        measured, wave = bench.counts(corner, "count_run", [result.code], temp=corner.temp, windows=[window],
+                                      power_up=False)
         code, count, start, end = measured[0]
     counted_hz = frame.frequency_from_count(count)
     first, last = ring_amplitudes(wave, start, end, corner.vdd)

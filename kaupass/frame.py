@@ -5,6 +5,7 @@ PERIODS = 8
 COUNT_BITS = 12
 FRAME_BITS = COUNT_BITS + 2
 SATURATED = 2**COUNT_BITS - 1
+LAST_EDGE = PERIODS + 2  # the count runs from the second osc edge after start
 
 
 class FrameError(ValueError):
@@ -112,3 +113,27 @@ def decode(time, clk, sdo, done, vdd, first=False):
         raise FrameError("sdo high next to the frame, so done and sdo are misaligned")
 
     return _check(list(sdo_bits[start:end]))
+
+
+def _rising(time, values, threshold):
+    high = values > threshold
+    index = np.flatnonzero(~high[:-1] & high[1:])
+    before = values[index] - threshold
+    after = values[index + 1] - threshold
+    fraction = before / (before - after)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def replay(time, clk, osc, start, vdd, first=2, last=LAST_EDGE):
+    """Count the counter should read: clk rising edges from the first to the last osc rising
+    edge after start, both taken at vdd/2. It agrees with the counter within one count."""
+    time, clk, osc, _ = _waveforms(time, clk, osc, osc, vdd)
+    if not np.isfinite(start):
+        raise FrameError("start %r is not a time" % (start,))
+    threshold = vdd / 2
+    rings = _rising(time, osc, threshold)
+    rings = rings[rings > start]
+    if rings.size < last:
+        raise FrameError("osc has %d rising edges after start, the count needs %d" % (rings.size, last))
+    clocks = _rising(time, clk, threshold)
+    return int(np.count_nonzero((clocks > rings[first - 1]) & (clocks <= rings[last - 1])))

@@ -18,8 +18,10 @@ abridge_in [clk rst_n start osc] [dclk drst_n dstart dosc] kaupass_to_logic
 acount [dclk drst_n dstart dosc] [dsdo ddone] kaupass_counter
 abridge_out [dsdo ddone] [sdo done] kaupass_to_pins
 
-* Thresholds at mid-rail of the 1.62 V supply, edges of a small output driver.
-.model kaupass_to_logic adc_bridge in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p
+* One threshold at half the supply, as a CMOS input has. Between two thresholds the bridge
+* gives the counter an unknown, and in simulation an unknown on osc loses that edge in the
+* synchroniser while one on clk makes a second rising edge.
+.model kaupass_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model kaupass_to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 
 .ends kaupass

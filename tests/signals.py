@@ -50,3 +50,17 @@ def lowpass(freq, fp, q):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     wp = 2 * np.pi * fp
     return wp * wp / (s * s + s * wp / q + wp * wp)
+
+
+def ring_waveform(edges_at, stop, vdd=1.8, ring_edge=3e-9):
+    """Analog clk and a square osc whose rising edges fall at the times given, each high half a
+    period, on a 1 ns grid."""
+    time = np.arange(0.0, stop, 1e-9)
+    phase = (time % CLOCK_PERIOD) / CLOCK_PERIOD
+    clk = vdd * np.clip(np.minimum(phase * CLOCK_PERIOD, (0.5 - phase) * CLOCK_PERIOD + EDGE) / EDGE, 0, 1)
+    osc = np.zeros_like(time)
+    edges_at = np.asarray(edges_at)
+    for begin, end in zip(edges_at, np.append(edges_at[1:], stop)):
+        fall = begin + (end - begin) / 2
+        osc = np.maximum(osc, np.clip(np.minimum(time - begin, fall - time) / ring_edge, 0, 1))
+    return time, clk, vdd * osc

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from kaupass.frame import (CLOCK_HZ, FrameError, count_from_frequency, decode, encode,
-                           frequency_from_count, sample)
-from signals import CLOCK_PERIOD, EDGE, frame_waveform, framed
+                           frequency_from_count, replay, sample)
+from signals import CLOCK_PERIOD, EDGE, frame_waveform, framed, ring_waveform
 
 with open(os.path.join(os.path.dirname(__file__), "cases", "frame.json")) as handle:
     CASES = json.load(handle)
@@ -134,3 +134,47 @@ def test_decode_rejects_supply(vdd):
 
 def test_clock_rate():
     assert CLOCK_PERIOD == pytest.approx(1 / CLOCK_HZ)
+
+
+# REPLAY FROM THE RING
+
+RING_PERIOD = 10.85e-6
+
+
+def test_replay_counts_eight_periods():
+    edges = 2e-6 + RING_PERIOD * np.arange(11)
+    waves = ring_waveform(edges, 2e-6 + 11 * RING_PERIOD)
+    assert replay(*waves, start=1e-6, vdd=1.8) == pytest.approx(8 * RING_PERIOD / CLOCK_PERIOD, abs=1)
+
+
+def test_replay_starts_at_second_edge_after_start():
+    # Periods grow by 1 us each, so the choice of edges shows in the count
+    periods = 10e-6 + 1e-6 * np.arange(12)
+    edges = 1e-6 + np.concatenate(([0.0], np.cumsum(periods)))
+    waves = ring_waveform(edges, edges[-1] + 5e-6)
+    expected = (edges[10] - edges[2]) / CLOCK_PERIOD  # edge 0 falls before start
+    assert replay(*waves, start=2e-6, vdd=1.8) == pytest.approx(expected, abs=1)
+
+
+def test_replay_threshold_follows_vdd():
+    edges = 2e-6 + RING_PERIOD * np.arange(11)
+    waves = ring_waveform(edges, 2e-6 + 11 * RING_PERIOD, vdd=1.62)
+    assert replay(*waves, start=1e-6, vdd=1.62) == pytest.approx(8 * RING_PERIOD / CLOCK_PERIOD, abs=1)
+    with pytest.raises(FrameError, match="rising edges"):
+        replay(*waves, start=1e-6, vdd=3.6)
+
+
+@pytest.mark.parametrize("name", ["nine edges", "NaN in osc", "unequal lengths", "start not a time"])
+def test_replay_rejects(name):
+    count = 9 if name == "nine edges" else 11
+    edges = 2e-6 + RING_PERIOD * np.arange(count)
+    time, clk, osc = ring_waveform(edges, 2e-6 + count * RING_PERIOD)
+    start = 1e-6
+    if name == "NaN in osc":
+        osc[len(osc) // 2] = np.nan
+    elif name == "unequal lengths":
+        osc = osc[:-1]
+    elif name == "start not a time":
+        start = float("nan")
+    with pytest.raises(FrameError):
+        replay(time, clk, osc, start=start, vdd=1.8)
