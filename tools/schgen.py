@@ -130,6 +130,8 @@ class Cell:
             "P 4 5 -100 -20 100 -20 100 %d -100 %d -100 -20 {}" % (height, height),
             "T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}",
             "T {@name} 0 %d 0 0 0.2 0.2 {hcenter=true}" % (height + 5),
+            "T {Typed out by %s.py with its schematic, so edit that script.} -100 %d 0 0 0.1 0.1 {}"
+            % (self.name, height + 25),
         ]
         for index, (pin, direction) in enumerate(self.pins):
             if (pin, direction) in left:
