@@ -120,23 +120,45 @@ class Biquad:
     fp: float  # Hz
     q: float
     fz: float  # Hz
-    k: float  # gain as s goes to infinity
+    k: float  # gain as s goes to infinity, before the extra pole
     residual: float = 0.0  # rms error of the fit relative to |h|
+    qz: float = np.inf  # zero pair's Q, negative for zeros in the right half plane
+    fx: float = np.inf  # extra real pole, Hz
 
     def response(self, freq):
         s = 2j * np.pi * np.asarray(freq, dtype=float)
         wp = 2 * np.pi * self.fp
         wz = 2 * np.pi * self.fz
-        return self.k * (s**2 + wz**2) / (s**2 + s * wp / self.q + wp**2)
+        wx = 2 * np.pi * self.fx
+        return (self.k * (s**2 + s * wz / self.qz + wz**2) / (s**2 + s * wp / self.q + wp**2)
+                / (1 + s / wx))
+
+
+FIT_RESIDUAL = 0.2  # rms relative error above which the data is not this form
+FIT_Q_STARTS = (0.5, 1.0, 2.0, 4.0)
+FIT_FP_STARTS = (0.5, 0.71, 1.0, 1.41, 2.0)  # times the frequency read off the phase
 
 
 def _biquad(parameters, s):
-    k, b0, a1, a0 = parameters
-    return (k * s**2 + b0) / (s**2 + a1 * s + a0)
+    k, b1, log_b0, log_a1, log_a0, root_tau = parameters
+    numerator = s**2 + b1 * s + np.exp(log_b0)
+    denominator = (s**2 + np.exp(log_a1) * s + np.exp(log_a0)) * (1 + root_tau**2 * s)
+    return k * numerator / denominator
+
+
+def _phase_quarter(freq, h):
+    """First frequency where the phase has fallen 90 degrees from the lowest frequency's."""
+    phase = np.unwrap(np.angle(h / h[0]))
+    below = np.flatnonzero(phase < -np.pi / 2)
+    if below.size == 0 or below[0] == 0:
+        return np.sqrt(freq[0] * freq[-1])
+    index = below[0]
+    fraction = (-np.pi / 2 - phase[index - 1]) / (phase[index] - phase[index - 1])
+    return float(freq[index - 1] * (freq[index] / freq[index - 1]) ** fraction)
 
 
 def fit_biquad(freq, h):
-    """Fit H(s) = k (s^2 + wz^2) / (s^2 + s wp/Q + wp^2) to complex AC data."""
+    """Fit H(s) = k (s^2 + s wz/Qz + wz^2) / ((s^2 + s wp/Q + wp^2)(1 + s/wx)) to complex AC data."""
     freq = _frequency_axis(freq, minimum=5)
     if not np.iscomplexobj(np.asarray(h)):
         raise MeasureError("h must be complex, a magnitude alone cannot fix the poles")
@@ -144,54 +166,59 @@ def fit_biquad(freq, h):
     _same_length(freq, h, "h")
     if np.all(h == 0):
         raise MeasureError("h is zero everywhere")
+    if h[0] == 0:
+        raise MeasureError("h is zero at the lowest frequency")
 
     # Frequency normalised to the geometric centre of the data
     scale = 2 * np.pi * np.sqrt(freq[0] * freq[-1])
     s = 1j * 2 * np.pi * freq / scale
-
-    # Levy start: h (s^2 + a1 s + a0) = k s^2 + b0, linear in k, b0, a1, a0
     weight = 1 / np.maximum(np.abs(h), 1e-6 * np.max(np.abs(h)))
-    columns = np.column_stack([s**2, np.ones_like(s), -h * s, -h]) * weight[:, None]
-    target = h * s**2 * weight
-    matrix = np.vstack([columns.real, columns.imag])
-    vector = np.concatenate([target.real, target.imag])
-    levy, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
 
-    # A notch of finite depth pulls the Levy start into a right-half-plane pole pair, so a second
-    # start is read off the data: the pole where the phase first passes -90 degrees, the notch at
-    # the smallest magnitude, Q of 0.8 and the gain at the lowest frequency.
-    phase = np.unwrap(np.angle(h))
-    wp = np.abs(s[np.argmin(np.abs(phase - phase[0] + np.pi / 2))])
-    wz = np.abs(s[np.argmin(np.abs(h))])
-    gain = np.abs(h[0]) * wp**2 / wz**2 * np.sign(h[0].real or 1.0)
-    read = np.array([gain, gain * wz**2, wp / 0.8, wp**2])
-
-    # Nonlinear refine on relative error, from both starts; the smaller residual with a stable
-    # pole pair and a notch wins
     def residual(parameters):
         error = (_biquad(parameters, s) - h) * weight
         return np.concatenate([error.real, error.imag])
 
-    best, messages = None, []
-    for start in (levy, read):
-        solution = least_squares(residual, start, x_scale="jac", xtol=1e-14, ftol=1e-14, gtol=1e-14,
-                                 max_nfev=2000)
-        k, b0, a1, a0 = solution.x
-        if not solution.success:
-            messages.append("did not converge: %s" % solution.message)
-        elif not np.all(np.isfinite(solution.x)) or a0 <= 0 or a1 <= 0 or k == 0 or b0 / k <= 0:
-            messages.append("no complex pole pair and notch (k %g, b0 %g, a1 %g, a0 %g)" % (k, b0, a1, a0))
-        elif best is None or solution.cost < best.cost:
-            best = solution
-    if best is None:
-        raise MeasureError("fitted response has no stable fit from either start: %s" % "; ".join(messages))
-    k, b0, a1, a0 = best.x
+    # Poles, the notch frequency and the extra pole enter through logarithms and a square, so
+    # no start can walk into right-half-plane poles or a pair of real zeros. Every start of a
+    # fixed grid is refined, because a notch that falls on a grid point weights that point by
+    # up to 70 dB and leaves local minima that a single start can land in.
+    wz = 2 * np.pi * freq[np.argmin(np.abs(h))] / scale
+    quarter = 2 * np.pi * _phase_quarter(freq, h) / scale
+    root_tau = np.sqrt(1 / (10 * np.abs(s[-1])))
+    best, stalled = None, None
+    for factor in FIT_FP_STARTS:
+        for q in FIT_Q_STARTS:
+            wp = factor * quarter
+            start = np.array([1.0, 0.0, 2 * np.log(wz), np.log(wp / q), 2 * np.log(wp), root_tau])
+            shape = _biquad(start, s) * weight
+            start[0] = np.real(np.vdot(shape, h * weight)) / np.vdot(shape, shape).real
+            solution = least_squares(residual, start, x_scale="jac", xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                                     max_nfev=2000)
+            if not np.all(np.isfinite(solution.x)) or solution.x[0] == 0:
+                continue
+            if solution.success and (best is None or solution.cost < best.cost):
+                best = solution
+            elif not solution.success and (stalled is None or solution.cost < stalled.cost):
+                stalled = solution
 
-    wp = np.sqrt(a0) * scale
-    wz = np.sqrt(b0 / k) * scale
-    residual = np.sqrt(np.mean(np.abs((_biquad(best.x, s) - h) * weight) ** 2))
-    return Biquad(fp=float(wp / (2 * np.pi)), q=float(np.sqrt(a0) / a1), fz=float(wz / (2 * np.pi)),
-                  k=float(k), residual=float(residual))
+    # A start that ran out of steps is kept only to say how far the data is from the form
+    chosen = best if best is not None else stalled
+    if chosen is None:
+        raise MeasureError("fitted response has no stable fit: no start kept finite values")
+    error_rms = float(np.sqrt(np.mean(np.abs((_biquad(chosen.x, s) - h) * weight) ** 2)))
+    if error_rms > FIT_RESIDUAL:
+        raise MeasureError("fitted response has no stable fit: no complex pole pair and notch comes within "
+                           "%g rms of the data, the best is %.3g" % (FIT_RESIDUAL, error_rms))
+    if best is None:
+        raise MeasureError("fitted response has no stable fit: no start converged (%s)" % stalled.message)
+
+    k, b1, log_b0, log_a1, log_a0, root_tau = best.x
+    wp = np.exp(log_a0 / 2)
+    wz = np.exp(log_b0 / 2)
+    return Biquad(fp=float(wp * scale / (2 * np.pi)), q=float(wp / np.exp(log_a1)),
+                  fz=float(wz * scale / (2 * np.pi)), k=float(k), residual=error_rms,
+                  qz=float(wz / b1) if b1 else np.inf,
+                  fx=float(scale / (2 * np.pi * root_tau**2)) if root_tau else np.inf)
 
 
 # NOISE

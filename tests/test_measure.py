@@ -10,6 +10,8 @@ from signals import lowpass, lowpass_notch
 
 with open(os.path.join(os.path.dirname(__file__), "cases", "measure.json")) as handle:
     CASES = json.load(handle)
+with open(os.path.join(os.path.dirname(__file__), "cases", "fit.json")) as handle:
+    FITS = json.load(handle)
 
 FREQ = np.logspace(2, 7, 501)
 
@@ -103,6 +105,57 @@ def test_fit_biquad_lossy_notch():
     assert fit.fp == pytest.approx(88.07e3, rel=0.02)
     assert fit.q == pytest.approx(0.828, rel=0.05)
     assert fit.fz == pytest.approx(486e3, rel=0.02)
+
+
+# Shapes of the real filter on the trim bench's grid (ac dec 40 100 2meg, fitted up to 1 MHz):
+# finite notch depth and poles beyond the biquad from the buffer and the OTAs
+def shape_grid():
+    grid = FITS["grid"]
+    freq = np.geomspace(grid["start"], grid["stop"], grid["points"])
+    return freq, freq <= grid["band"]
+
+
+def shape_response(case, freq):
+    s = 2j * np.pi * freq
+    wp, wz = 2 * np.pi * case["fp"], 2 * np.pi * case["fz"]
+    h = case["gain"] * wp**2 / wz**2 * (s**2 + s * wz / case["qz"] + wz**2) / (s**2 + s * wp / case["q"] + wp**2)
+    for pole in case["poles"]:
+        h = h / (1 + s / (2 * np.pi * pole))
+    return h
+
+
+@pytest.mark.parametrize("case", FITS["shapes"], ids=names(FITS["shapes"]))
+@pytest.mark.parametrize("sign", [1, -1], ids=["as built", "inverted"])
+def test_fit_biquad_shapes(case, sign):
+    freq, band = shape_grid()
+    h = sign * shape_response(case, freq)
+    for at, expected in case["gain_db"].items():
+        assert 20 * np.log10(np.interp(float(at), freq, np.abs(h))) == pytest.approx(expected, abs=0.06)
+    fit = fit_biquad(freq[band], h[band])
+    assert fit.fp == pytest.approx(case["fp"], rel=case["fp_tolerance"])
+    assert fit.q == pytest.approx(case["q"], rel=case["q_tolerance"])
+    assert fit.fz == pytest.approx(case["fz"], rel=case["fz_tolerance"])
+    assert np.sign(fit.k) == sign
+    assert fit.residual < 0.01
+
+
+@pytest.mark.parametrize("case", FITS["shapes"], ids=names(FITS["shapes"]))
+def test_fit_biquad_shapes_mirrored(case):
+    # The same shapes with the pole pair in the right half plane: the magnitude is unchanged
+    freq, band = shape_grid()
+    mirrored = dict(case, q=-case["q"])
+    with pytest.raises(MeasureError, match="no stable fit"):
+        fit_biquad(freq[band], shape_response(mirrored, freq)[band])
+
+
+def test_fit_biquad_notch_across_grid():
+    # The R13 shape with its notch moved across one grid step, onto and between points
+    freq, band = shape_grid()
+    case = FITS["shapes"][0]
+    for fz in np.geomspace(440e3, 520e3, 9):
+        fit = fit_biquad(freq[band], shape_response(dict(case, fz=fz), freq)[band])
+        assert fit.fp == pytest.approx(case["fp"], rel=case["fp_tolerance"])
+        assert fit.fz == pytest.approx(fz, rel=case["fz_tolerance"])
 
 
 def test_fit_biquad_rejects_right_half_plane_poles():
