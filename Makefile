@@ -1,20 +1,22 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota swap capbank bias buffer comparator tmdrv
+DRAWN := capbank
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics logic setup test signoff clean
+.PHONY: all netlists schematics layouts pictures logic setup test signoff clean
 .SECONDEXPANSION:
 
-all: netlists logic
+all: netlists layouts logic
 
 schematics: $(SCHEMATICS)
 
 netlists: $(NETLISTS)
 
-cells/%.sch: cells/$$(*D)/$$(*F).py $(wildcard tools/*.py)
+cells/%.sch: cells/$$(*D)/$$(*F).py tools/schgen.py tools/core_devices.py
 	$(PYTHON) $<
 
 # Several xschem runs may start at once under make -j, so undo stays in memory.
@@ -28,10 +30,18 @@ build/xschem/%.spice: cells/$$*/$$*.sch
 # Each drawn cell has a Magic Tcl script beside its schematic that writes NAME.gds where it runs.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+layouts: $(LAYOUTS)
+
 build/layout/%.gds: cells/$$*/$$*.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@
+
+# The committed pictures of the drawn cells, remade by hand after a layout change
+pictures: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	    klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=cells/$$cell/$$cell.png || exit 1; \
+	done
 
 # LOGIC
 logic: build/logic/osc_counter build/logic/osc_counter_tb build/logic/osc_counter_reset_tb
@@ -70,3 +80,18 @@ mode-change: netlists logic
 	for corner in $(MODE_CORNERS); do \
 	    signoff sim runs/mode_change.toml mode_change --corner $$corner || exit 1; \
 	done
+
+# Four runs at a time, each under its own name so that the folders of parallel runs stay apart.
+# The trim bench comes first, since it takes the longest.
+CROSSING_BENCHES ?= trim ota startup stability comparator buffer
+CROSSING_CORNERS ?= ss_high_1v62_m40 ss_high_1v62_27 ff_low_1v62_125 ff_low_1v62_27 \
+    ss_low_1v62_m40 ss_low_1v62_27 ff_high_1v98_125 ff_high_1v98_27
+CROSSING_JOBS ?= 4
+
+crossings: setup netlists logic
+	@mkdir -p build/crossings
+	{ git rev-parse --short HEAD; git status --short; } > build/crossings/tree-$$(date +%H%M).txt
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	    xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim runs/crossings.toml $$0 --corner $$1 -D part=$$0-$$1 \
+	        > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
+	@grep -h "^row" build/crossings/*.log

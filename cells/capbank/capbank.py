@@ -30,8 +30,4 @@ for index in range(6):
     cell.mim("CXP%d" % index, "bp", "inp", UNIT, UNIT, "CX 0.636 pF per side, bottom plate on the driven input")
     cell.mim("CXN%d" % index, "bn", "inn", UNIT, UNIT, "CX 0.636 pF per side, bottom plate on the driven input")
 
-# WIRING
-for net, value in (("ap", "52f"), ("an", "52f"), ("bp", "37f"), ("bn", "37f"), ("inp", "9f"), ("inn", "9f")):
-    cell.wire("CW_%s" % net, net, value, "bottom plates at 0.6 fF a unit and array wiring")
-
 cell.write()
