@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota swap capbank bias buffer comparator tmdrv
-DRAWN := capbank
+DRAWN := ota capbank
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)

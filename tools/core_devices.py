@@ -14,6 +14,26 @@ def resistor_length(ohms):
     return round((ohms - head) * (RES_WIDTH - 0.001) / SHEET_OHMS - 0.247, 2)
 
 
+def resistor_ohms(length):
+    """Inverse of resistor_length."""
+    head = 345.8312 / (RES_WIDTH - 0.001 + 0.1558)
+    return head + SHEET_OHMS * (length + 0.247) / (RES_WIDTH - 0.001)
+
+
+def resistor_segments(ohms, unit_length, shortest=0.5):
+    """Lengths of a series of whole unit segments and one remainder, all at RES_WIDTH.
+
+    Every segment carries its own head resistance, so the remainder takes what the
+    units leave. A remainder under the shortest drawable length takes one unit with it.
+    """
+    count = int(ohms // resistor_ohms(unit_length))
+    rest = ohms - count * resistor_ohms(unit_length)
+    if rest < resistor_ohms(shortest):
+        count -= 1
+        rest += resistor_ohms(unit_length)
+    return [unit_length] * count + [resistor_length(rest)]
+
+
 def tail_stack(cell, name, drain, gate, width, why):
     nets = [drain] + ["%s_%d" % (name.lower(), index) for index in range(1, TAIL_STACK)] + ["vss"]
     for index in range(TAIL_STACK):

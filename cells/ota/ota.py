@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
 from schgen import Cell
-from core_devices import RES_WIDTH, TAIL_WIDTH, resistor_length, tail_stack
+from core_devices import RES_WIDTH, TAIL_WIDTH, resistor_segments, tail_stack
 
 PINS = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"),
         ("code4", "in"), ("code3", "in"), ("code2", "in"), ("code1", "in"), ("code0", "in"),
@@ -22,6 +22,7 @@ SHARE_LENGTH = 2.0
 CASCODE_WIDTH = 12.0
 CASCODE_LENGTH = 1.0
 MAIN_SWITCH_WIDTH = 6.0  # its on-resistance with the main gate load set the second pole at ss, -40 C
+SEGMENT_LENGTH = 40.0    # unit segment of every degeneration resistor, as drawn
 
 # name, units of output Gm, units of slice current, gate pair, tail gate, length, devices per side,
 # resistor scale (narrow lvt devices run at a higher inversion level, so their slices need less resistance)
@@ -67,9 +68,13 @@ for name, gm_units, units, (gate_p, gate_n), tail_gate, length, split, scale in 
         tail_stack(cell, "MT%s%s" % (name.upper(), side), source, tail_gate, round(units * TAIL_WIDTH, 3),
                    "split tail, %g units, long stack for a low gm per unit of current" % units)
     ohms = UNIT_OHMS * scale / units
-    cell.res("RD%s" % name.upper(), p="s%sp" % name, m="s%sn" % name, b="vss",
-             w=RES_WIDTH, l=resistor_length(ohms),
-             why="degeneration %.0f kohm, scaled to the slice current" % (ohms / 1e3))
+    segments = resistor_segments(ohms, SEGMENT_LENGTH)
+    nets = ["s%sp" % name] + ["rd%s_%d" % (name, index) for index in range(1, len(segments))] + ["s%sn" % name]
+    for index, length in enumerate(segments):
+        cell.res("RD%s%d" % (name.upper(), index), p=nets[index], m=nets[index + 1], b="vss",
+                 w=RES_WIDTH, l=length,
+                 why="degeneration %.0f kohm, scaled to the slice current" % (ohms / 1e3) if index == 0
+                 else "segment of the degeneration resistor")
 
 # DUMP RETURN
 cell.pfet("MDUMP", d="dump", g="dump", s="vdd", b="vdd", w=6, l=0.5, model="pfet_01v8_lvt",
@@ -129,10 +134,5 @@ cell.nfet("MDT1", d="dsp", g="dg", s="vss", b="vss", w=4, l=8, why="DDA tail, 0.
 cell.nfet("MDT2", d="dsn", g="dg", s="vss", b="vss", w=4, l=8, why="DDA tail, 0.15 of the slice current")
 cell.pfet("MCD", d="cmd", g="cmd", s="vdd", b="vdd", w=SHARE_WIDTH, l=SHARE_LENGTH, model="pfet_01v8_lvt",
           why="matches the share devices, cmd pole well above the loop crossover")
-
-# WIRE LOADS
-for net, value in (("outp", "4f"), ("outn", "4f"), ("foldp", "2f"), ("foldn", "2f"),
-                   ("gp", "3f"), ("gn", "3f"), ("cmd", "1f"), ("sg", "2f"), ("dg", "2f")):
-    cell.wire("CW%s" % net.upper(), net, value, "estimated wire load")
 
 cell.write()

@@ -6,15 +6,17 @@ The `ota` cell is the transconductor of the biquad. It is a folded cascode with 
 
 Every slice is an lvt pair with one tail per side and a res_high_po resistor between the two sources, so the resistor carries no DC. The resistor is scaled inversely to the slice current, which keeps the degeneration factor the same in every slice and makes Gm proportional to (30 + code).
 
-| slice | Gm units | current units | devices per side | resistor |
-|---|---|---|---|---|
-| base | 29.6 | 29.6 | 1 | 130 kohm |
-| test | 0.4 | 1.6 | 4 (one to the fold) | 2.34 Mohm |
-| bit0 | 1 | 4 | 4 (one to the fold) | 895 kohm |
-| bit1 | 2 | 4 | 2 (one to the fold) | 900 kohm |
-| bit2 | 4 | 8 | 2 (one to the fold) | 456 kohm |
-| bit3 | 8 | 8 | 1 | 469 kohm |
-| bit4 | 16 | 16 | 1 | 236 kohm |
+| slice | Gm units | current units | devices per side | resistor | segments |
+|---|---|---|---|---|---|
+| base | 29.6 | 29.6 | 1 | 130 kohm | 3 + 15.55 um |
+| test | 0.4 | 1.6 | 4 (one to the fold) | 2.34 Mohm | 61 + 9.19 um |
+| bit0 | 1 | 4 | 4 (one to the fold) | 895 kohm | 23 + 17.29 um |
+| bit1 | 2 | 4 | 2 (one to the fold) | 900 kohm | 23 + 23.31 um |
+| bit2 | 4 | 8 | 2 (one to the fold) | 456 kohm | 11 + 37.68 um |
+| bit3 | 8 | 8 | 1 | 469 kohm | 12 + 10.75 um |
+| bit4 | 16 | 16 | 1 | 236 kohm | 6 + 6.64 um |
+
+Every resistor is a series of whole 40 um unit segments of res_high_po at 0.35 um and one remainder segment of the same width, as drawn. Each segment carries its own head resistance in the kit model, so the schematic has the same series of segments, and `resistor_segments` in tools/core_devices.py sizes the remainder to what the units leave.
 
 The input devices are 0.63 um wide per unit of slice current at 1 um length (the test slice 2.5 um). The small slices are built at a larger current and only part of their drain current reaches the fold. The rest goes to the `dump` node, which an lvt diode holds near the fold voltage. Full-size resistors for one unit would be 3.7 Mohm, and their parasitic capacitance would put a phase lead on Gm at 92.7 kHz. The devices that share a slice source all have the same width, because lvt devices of different widths fall in different model bins and would not split the current in their width ratio.
 
@@ -55,7 +57,7 @@ Per side and per unit of slice current (55 nA at tt), the currents are:
 
 ## Results
 
-From `benches/ota.sp` (held outputs for Gm, HD3 and the code law, 6 pF floating load for gain and noise) and `benches/stability.sp` (whole deck, with the capacitor bank), at code 14 unless noted. Every figure is from the schematic with estimated wire loads.
+From `benches/ota.sp` (held outputs for Gm, HD3 and the code law, 6 pF floating load for gain and noise) and `benches/stability.sp` (whole deck, with the capacitor bank), at code 14 unless noted. The figures in this table are from the schematic with the estimated wire loads that it carried before the cell was drawn. The Layout section below gives the same bench on the final schematic and on the extracted cell.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -77,6 +79,59 @@ At ss_cold with the input common mode at 0.76 V, the lvt Vgs is 0.54 V and the t
 
 In a .noise run of one cell with its own bias cell at ff_hot (59.8 uV in total, where the bench reads 56.5 uV with three cells on the bias), the largest input-referred contributors over 100 Hz to 200 kHz are the fold sources (30 uV for the pair), the base degeneration resistor (21 uV), the common-mode share devices (15 uV), the input devices of bit2 and of the base (13 uV each) and the base tail stacks (about 11 uV per device of the stack). Thermal noise dominates every one of them except the common-mode share devices and the sinks, where flicker is about a quarter.
 
+## Layout
+
+The cell is drawn by `ota.tcl`, one Magic script that places the kit's device generators (the sky130 PCells of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and res_high_po_0p35) and joins them with plain boxes. `make build/layout/ota.gds` runs it in build/layout/, and `signoff run signoff/ota.toml` signs the cell off on its own. `klayout -zz -rd gds=build/layout/ota.gds -rd png=cells/ota/ota.png -r tools/layout_png.py` draws `ota.png`.
+
+The rows, from the bottom up:
+
+| row | contents |
+|---|---|
+| sinks | lower stacks of the test-slice tails, sink stacks MSP and MSN |
+| tails, three rows | lower three devices of every tail stack, the P and N stacks of a slice side by side (bit0 and bit1, bit2 and bit3, base and bit4) |
+| resistors | the 146 segments of the seven degeneration resistors, one dummy segment at each end |
+| inputs | fold and dump devices of every slice, the tail top devices at the row ends, lvt dummies at both ends |
+| pmos | code and tsel inverters, dump diode, local bias, fold sources, share devices and cascodes |
+| nmos | code switches, input switches, NMOS cascodes, DDA, local diodes and the MLD stack |
+
+Every device has its own guard ring, a p-tap ring for the nfets and an n-tap ring in the n-well of each pfet, tied to vdd on its own. Rings stand 0.5 um apart. Source and drain straps leave a row downwards and gate straps upwards on metal2, and each ends on its net's metal3 track in the channel beside the row. Nets that reach more than one channel, and every port, are joined by a metal4 spine near the middle of the net's straps, and the ports are labelled on their spines with the schematic's names. The lower devices of a stack are joined in metal1 across their rings.
+
+Matching as drawn:
+
+- The fold devices of all slices sit together at the centre of the input row, each slice's P and N device mirrored about that one centre. The dump devices are mirrored about it in the same way, and the tail top devices take the row ends, P on the left and N on the right.
+- Every resistor is built from 40 um unit segments and one remainder at 0.35 um on a 1 um pitch. The resistor row lies directly under the input row and is centred under the fold devices, so its channel adjoins the input row's source channel.
+- The fold sources, share devices and cascodes are mirrored about the share diode MCD and centred over the fold devices.
+- The DDA devices are placed MDA1, MDB1, MDB2, MDA2, so that the sense pair and the reference pair share one centroid.
+- Twin nets go to opposite halves of a channel. The fold and main gate nets take the channel edge next to their row with a free track beside them.
+
+The cell is 223.1 um by 329.7 um, 73,566 um2 (ota.area_um2 of the sign-off run), which is 1.84 times the 0.04 mm2 budget. Magic extracts 2,539 fF of wiring capacitance (ota.wiring_fF).
+
+### Extracted figures
+
+`signoff run signoff/ota.toml` ends in SIGNOFF PASS on this change, above commit b65a470: zero DRC errors in the KLayout deck and in Magic's full rules, 287 devices and 17 ports matched, and the ota_gm row met. Its bench (`benches/ota_layout.sp`, ideal bias at the bias cell's voltages, outputs held) reads:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_us, code 14 (row 5.6 to 8.4) | 6.964 | 6.255 | 7.635 |
+| p2_mhz | 56.6 | 41.3 | 65.6 |
+| excess_phase_deg | -0.082 | -0.088 | -0.072 |
+
+The block bench `benches/ota.sp` was run by `signoff sim signoff/kaupass.toml ota --corner C` on the final schematic (resistor segments, no wire loads), and by the same command on a copy of signoff/kaupass.toml with a `[[cell]]` entry for ota that sets `layout = "build/layout/ota.gds"` and `parasitics = "c"`, for the extracted cell:
+
+| figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| gm_us | 6.964 | 6.964 | 6.257 | 6.255 | 7.635 | 7.635 |
+| gm_code_err_pct | 0.252 | 0.259 | 0.893 | 0.910 | 0.693 | 0.695 |
+| p2_mhz | 68.8 | 56.7 | 53.1 | 41.3 | 74.6 | 65.6 |
+| excess_phase_deg | -0.015 | -0.083 | -0.033 | -0.088 | 0.001 | -0.072 |
+| gain_db | 66.84 | 66.84 | 65.99 | 66.00 | 64.38 | 64.36 |
+| hd3_dbc | -54.46 | -54.46 | -47.53 | -47.57 | -59.38 | -59.75 |
+| vn_int_uv | 50.2 | 50.2 | 45.6 | 45.6 | 56.4 | 56.4 |
+| ocm_err_mv | 5.8 | 6.4 | -12.6 | -11.7 | 27.9 | 28.5 |
+| swap_lag_ns, code 31 | 0.37 | 0.62 | 2.29 | 3.78 | 0.21 | 0.36 |
+
+The source nets carry 27 to 59 fF of wiring, the fold nets 29 and 31 fF, the main gate nets 49 and 56 fF and the input nets 40 and 42 fF. The lead of the source nets and the lag of the fold nets partly cancel in the excess phase.
+
 ## Known shortfalls
 
 - HD3 at ss_cold, code 0, is -47.6 dBc against -47 dBc. The input devices are in weak inversion (gm/Id near 30 at -40 C). More degeneration would help, but it also raises the tail and resistor noise.
@@ -84,3 +139,9 @@ In a .noise run of one cell with its own bias cell at ff_hot (59.8 uV in total, 
 - The output common mode sits 28 mV above vcm at ff_hot. The fold and sink ratios drift apart over corners and the DDA gain leaves this residue.
 - The output capacitance the cell adds has not been simulated.
 - The code law depends on the resistor scales of bits 0 to 2, which were centred between ss_cold and ff_hot only, without mismatch.
+- The cell takes 73,566 um2 against the 0.04 mm2 budget. The tail stacks are single-finger devices of 16 um length in rows of one height each, so the base stacks set a 59 um row, and the channels, with one track for every net, take about half the height.
+- The tail top devices are in the input row and on its source channel, but at the row ends, 60 to 100 um from their pair rather than beside it. The source nets carry 27 to 59 fF where design review R18 estimated 13 fF.
+- The segments of each resistor are contiguous and in slice order, not interleaved between slices, and the resistor row has one dummy segment at each end only.
+- The P and N tail and sink stacks are placed whole, side by side, and not interleaved device by device. The MLD stack sits in the nmos row.
+- On the extracted cell the second pole at ss_cold is 41.3 MHz against the 40 MHz row, and the swap lag at ss_cold, code 31, is 3.78 ns against the 3 ns of the swap. Both come from the fold, main gate and input wiring.
+- `ota.tcl` repeats the segment counts and remainder lengths of `ota.py` in its own table, so a change to the resistors must be made in both (LVS reports a difference).
