@@ -21,6 +21,7 @@ DECAY = 100e-6  # tm low after a code change, for the ring and the replica bias 
 POWER_UP = 80e-6  # the tail bias is within 0.07 mV of its final value 60 us after a fast supply ramp
 SETTLED = RESET_RELEASE + 1e-6  # first free moment of a run that starts from its operating point
 CLOCK_LEAD = 2e-6  # clock running before start and after the window
+MAX_STEP = 20e-9  # under half a clock period, so every half period of the smooth clock has a time point
 
 
 class BenchError(RuntimeError):
@@ -121,15 +122,15 @@ class Stimulus:
         return start, end
 
     def clock(self):
-        """Tester clock, a 16 MHz digital oscillator gated around each count and driven onto the
-        clk pin with 2 ns edges. The gate opens in the low half of a clock period. A digital
-        source keeps the transient cheap: a piecewise-linear clock puts four breakpoints in every
-        period, and ngspice then takes about 25 time points a period instead of about 9.
+        """Tester clock at 16 MHz on the clk pin, gated around each count. The gate opens in the
+        low half of a clock period, and the tester stops the clock once it has read the frame: a
+        flop set by the fall of done holds it off until the next window opens. It may close inside
+        a high half and leave a short last pulse; the counter is idle by then.
 
-        The tester stops the clock once it has read the frame: a flop set by the fall of done
-        closes the gate until the next window opens. It may close inside a high half and leave a
-        short last pulse; the counter is idle by then. Every clocked period costs about nine time
-        points, so a window that allows a slow ring no longer clocks the time after the frame."""
+        The bench drives a smooth wave with edges of about 2 ns (10 to 90%) from a behavioural
+        source, which puts no breakpoint in the step, so the run steps at most MAX_STEP. A
+        reference run drives the clock from a digital oscillator through a dac_bridge with 2 ns
+        ramps, whose edges are breakpoints, and steps at most 2 ns inside every window."""
         period = 1 / CLOCK_HZ
         gate = Wave()
         for begin, end in self.clocked:
@@ -137,9 +138,7 @@ class Stimulus:
             last = int(np.floor((end - CLOCK_START) / period))
             gate.set(CLOCK_START + (first - 0.25) * period, 1.0)
             gate.set(CLOCK_START + (last + 0.75) * period, 0.0)
-        return [
-            "Vclkctl clkctl 0 1",
-            "aclkosc clkctl clkfree kaupass_tester_osc",
+        lines = [
             "Vclkgate clkgate 0 %s" % gate.spice(),
             "aclkgate [clkgate] [clkopen] kaupass_tester_gate",
             "aclkshut clkopen clkshut kaupass_tester_not",
@@ -147,34 +146,46 @@ class Stimulus:
             "aclkframe frame frame_n kaupass_tester_not",
             "aclkone clkone kaupass_tester_one",
             "aclkread clkone frame_n null clkshut read read_n kaupass_tester_flop",
+            ".model kaupass_tester_gate adc_bridge in_low=0.5 in_high=0.5",
+            ".model kaupass_tester_read adc_bridge in_low=%g in_high=%g" % (self.vdd / 2, self.vdd / 2),
+            ".model kaupass_tester_not d_inverter rise_delay=1e-10 fall_delay=1e-10",
+            ".model kaupass_tester_one d_pullup",
+            ".model kaupass_tester_flop d_dff clk_delay=1e-10 reset_delay=1e-10",
+            ".model kaupass_tester_and d_and rise_delay=1e-10 fall_delay=1e-10",
+        ]
+        if not self.reference:
+            # tanh(11 sin) rises from 10 to 90% in 2 ns, through vdd/2 on CLOCK_START plus whole periods
+            return lines + [
+                "aclkrun [read_n] [clkrun] kaupass_tester_run",
+                "Bclk clk 0 v = %g * v(clkgate) * v(clkrun) * 0.5 * (1 + tanh(11 * sin(%.12g * (time - %g))))"
+                % (self.vdd, 2 * np.pi * CLOCK_HZ, CLOCK_START),
+                ".model kaupass_tester_run dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f "
+                "t_rise=%g t_fall=%g" % (EDGE, EDGE),
+            ]
+        return lines + [
+            "Vclkctl clkctl 0 1",
+            "aclkosc clkctl clkfree kaupass_tester_osc",
             "aclkand [clkfree clkopen read_n] clkd kaupass_tester_and",
             "aclkdrv [clkd] [clk] kaupass_tester_driver",
             # init_phase 180: the first rising edge comes one period after time 0, so every rising
             # edge falls on CLOCK_START plus a whole number of periods
             ".model kaupass_tester_osc d_osc cntl_array=[0 2] freq_array=[%g %g] duty_cycle=0.5 "
             "init_phase=180 rise_delay=1e-10 fall_delay=1e-10" % (CLOCK_HZ, CLOCK_HZ),
-            ".model kaupass_tester_gate adc_bridge in_low=0.5 in_high=0.5",
-            ".model kaupass_tester_and d_and rise_delay=1e-10 fall_delay=1e-10",
-            ".model kaupass_tester_read adc_bridge in_low=%g in_high=%g" % (self.vdd / 2, self.vdd / 2),
-            ".model kaupass_tester_not d_inverter rise_delay=1e-10 fall_delay=1e-10",
-            ".model kaupass_tester_one d_pullup",
-            ".model kaupass_tester_flop d_dff clk_delay=1e-10 reset_delay=1e-10",
             ".model kaupass_tester_driver dac_bridge out_low=0 out_high=%g out_undef=%g input_load=1f "
             "t_rise=%g t_fall=%g" % (self.vdd, self.vdd / 2, EDGE, EDGE),
-        ] + (self.step_limit() if self.reference else [])
 
-    def step_limit(self):
-        """Reference runs only: a 250 MHz ramp on a spare node, gated like the clock but over the
-        whole window, puts a breakpoint every 2 ns, so no step inside a window exceeds 2 ns."""
-        return [
+            # A 250 MHz ramp on a spare node, gated over the whole window, puts a breakpoint
+            # every 2 ns there. Its edges sit 0.125 ns off the clock's 0.25 ns grid and its ramps
+            # are 1.8 ns: two breakpoints a few femtoseconds apart stop ngspice with a time step
+            # too small.
             "aclkfine clkctl finefree kaupass_tester_fine",
             "aclkfineand [finefree clkopen] fined kaupass_tester_and",
             "aclkfinedrv [fined] [fine] kaupass_tester_ramp",
             "Rfine fine 0 1meg",
             ".model kaupass_tester_fine d_osc cntl_array=[0 2] freq_array=[250e6 250e6] duty_cycle=0.5 "
-            "init_phase=0 rise_delay=1e-10 fall_delay=1e-10",
+            "init_phase=11.25 rise_delay=1e-10 fall_delay=1e-10",
             ".model kaupass_tester_ramp dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f "
-            "t_rise=1.9e-9 t_fall=1.9e-9",
+            "t_rise=1.8e-9 t_fall=1.8e-9",
         ]
 
     def sources(self, signal="0"):
@@ -309,7 +320,8 @@ def counts(corner, name, codes, temp=27.0, windows=None, power_up=True, referenc
         ".options klu",
         ".control",
         "set num_threads=1",
-        "tran 20n %g 0 50n" % stop,
+        "tran 20n %g 0 %g" % (stop, MAX_STEP),
+        "rusage all",
         "wrdata %s.txt v(clk) v(sdo) v(done) v(xdut.nodep)-v(xdut.noden) v(tm) v(xdut.osc)" % name,
     ] + draw_lines(name) + [
         ".endc",

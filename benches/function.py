@@ -33,6 +33,7 @@ def two_tones(corner, code):
         # 2026-12-24 (code 13) 10 ns gave -0.3202 dB and 55.12 dB, 50 ns -0.3191 dB and 54.60 dB,
         # in half the time.
         "tran 10n %g 0 50n" % stop,
+        "rusage all",
         "wrdata tones.txt v(outp)-v(outn) v(inp)-v(inn)",
     ] + bench.draw_lines("two_tones") + [".endc"]
     bench.run(corner, bench.deck(corner, "two_tones", lines))

@@ -39,6 +39,7 @@ xadcn outn topn phi phib reset vmid vdd vss adc_side
 .control
 set num_threads=1
 tran 10n 100u 0 50n
+rusage all
 meas tran idd_avg avg i(Vdd) from=90u to=100u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"

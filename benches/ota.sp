@@ -167,5 +167,6 @@ let a3 = mean(s3)*npts-(s3[0]+s3[npts-1])/2
 let b3 = mean(c3)*npts-(c3[0]+c3[npts-1])/2
 let hd3 = 20*log10(sqrt(a3^2+b3^2)/sqrt(a1^2+b1^2))
 echo "hd3_dbc = $&hd3"
+rusage all
 .endc
 .end

@@ -139,5 +139,6 @@ foreach code 31 0
   destroy
 end
 echo "pm_core_cm_deg = $pmmin"
+rusage all
 .endc
 .end

@@ -49,6 +49,7 @@ vss vss 0 0
 set num_threads=1
 save i(vibf) i(vicf) i(vibs) i(vics) i(vprobe) v(xbf.rb) v(xbs.rb) v(vcmf) v(vcms) v(of1p) v(os1p) v(bnf) v(bns)
 tran 200n 1.05m uic
+rusage all
 meas tran rbf find v(xbf.rb) at=60u
 meas tran rbs find v(xbs.rb) at=1.05m
 meas tran iprobe find i(vprobe) at=60u

@@ -55,6 +55,7 @@ set num_threads=1
 * 50 ns maximum step: the sampling edges are breakpoints, so the held value is taken at the
 * switch edge whatever the step.
 tran 10n 130u 0 50n
+rusage all
 wrdata thd.txt v(topp)-v(topn) v(phi)
 .endc
 .end

@@ -45,6 +45,7 @@ def small_signal(corner, code):
         "noise v(outp,outn) Vsp dec 20 50 400k",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
+        "rusage all",
     ] + bench.draw_lines("small_signal") + [".endc"]
     bench.run(corner, bench.deck(corner, "small_signal", lines, counter=False))
     ac = np.loadtxt(os.path.join(corner.folder, "ac.txt"))
