@@ -73,10 +73,10 @@ clean:
 	rm -rf build
 
 # RUNS OUTSIDE CI
-.PHONY: mode-change crossings
+.PHONY: mode-change crossings reference-counts
 MODE_CORNERS := tt ss_cold ff_hot
 
-mode-change: netlists logic
+mode-change: netlists layouts logic
 	for corner in $(MODE_CORNERS); do \
 	    signoff sim runs/mode_change.toml mode_change --corner $$corner || exit 1; \
 	done
@@ -88,10 +88,14 @@ CROSSING_CORNERS ?= ss_high_1v62_m40 ss_high_1v62_27 ff_low_1v62_125 ff_low_1v62
     ss_low_1v62_m40 ss_low_1v62_27 ff_high_1v98_125 ff_high_1v98_27
 CROSSING_JOBS ?= 4
 
-crossings: setup netlists logic
+crossings: setup netlists layouts logic
 	@mkdir -p build/crossings
 	{ git rev-parse --short HEAD; git status --short; } > build/crossings/tree-$$(date +%H%M).txt
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 	    xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim runs/crossings.toml $$0 --corner $$1 -D part=$$0-$$1 \
 	        > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
 	@grep -h "^row" build/crossings/*.log
+
+# R16: the fit counts of the trim bench against a run stepped at most 2 ns inside the windows
+reference-counts: setup netlists layouts logic
+	signoff run runs/reference_count.toml

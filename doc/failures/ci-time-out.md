@@ -13,3 +13,17 @@ Tried and not taken: a smooth tanh-of-sine clock with no breakpoints and a 20 ns
 Not done: a whole `.ci/run` on the commit with these changes. The saving is estimated, from the two decks above, at a fifth to a quarter of the sign-off's time, which would bring it near 90 minutes: under the CI limit, still three times the aim. The next steps are one transient for the whole tester procedure (the check count's code set from the fit counts inside the run, saving a power-up and a transient per trim) and a count of the time points against the step of the clocked windows.
 
 Later the same day: the function bench at tt took 30 minutes in `signoff sim`, 16 of them in its two-tone transient at a 10 ns maximum step. The same deck at 50 ns took 476 s and gave a passband gain of -0.3191 dB and a 500 kHz rejection of 54.60 dB, against -0.3202 dB and 55.12 dB at 10 ns (limits -0.5 to 0.5 dB and at least 30 dB). The bench now steps at most 50 ns; it has not been run whole since.
+
+## Second round: the power-up and the clock edges
+
+The sign-off of the first circuit spent 408 run-minutes. Two causes were measured on single decks on 2026-12-24 (work tree on commit 14bd680 with the bridge fix of the count note, tt, one ngspice a core on an otherwise quiet machine).
+
+- The THD deck's ten Newton iterations a time point belong to its power-up. Over its first 20 us the deck took 35,996 iterations for 3,340 time points (10.8 a point), and from 20 to 60 us 12,400 for 4,480 (2.8 a point). The supply ramp, the start-up of the bias and the release of reset cost as much as the next 40 us of filtering. The behavioural input sources added a third again (76,756 against 48,403 iterations over 60 us with plain sine sources).
+- In a count transient the breakpoints of the 2 ns clock edges restart the step at a tenth of the half period and let it double from there, so every half period takes four or five points whatever the ring does. A transient with one count at code 25 after the 80 us power-up took 16,452 points and 144 s.
+
+Fixes:
+- The THD deck starts from the operating point at full supply, drives the tone from sine sources, tracks until 30 us and samples from 30.5 us. The seven runs at tt, code 0 (nominal and six samples) gave the same THD as the deck with its power-up to within 0.08 dB (-57.57 against -57.49 dBc nominal, sample 6 -43.07 in both) and took 1 min 43 s of wall time against 4 min 1 s (`signoff sim signoff/kaupass.toml thd --corner tt --at code=0` against the earlier deck through a private configuration).
+- Every transient of the trim bench starts from the operating point. The function bench keeps the supply ramp, so the whole chain is still shown from power-up.
+- The tester clock on the clk pin is a smooth wave (tanh of a sine, 2 ns from 10 to 90%) with no breakpoints, and count transients step at most 20 ns so that every half period has a time point. From the operating point, one count at code 25 read 1082 with both clocks and took 88 s and 9,358 points with the smooth clock against 119 s and 14,949 points with the digital one at a 50 ns step.
+
+Tried and not taken: `set xtrtol=7`, which keeps ngspice from lowering trtol to 1 when XSPICE devices are present, saved 7% on the count transient; `.options bypass=1` moves THD (design review R14).

@@ -30,11 +30,11 @@ The code is a parameter, run at 0 and 31. Every measure is checked before any fi
 
 ## Command
 
-    signoff sim build/dev/mode.toml mode_change --corner tt
-    signoff sim build/dev/mode.toml mode_change --corner ss_cold
-    signoff sim build/dev/mode.toml mode_change --corner ff_hot
+    make mode-change
 
-The configuration is a private one, not kept in the project. It holds the three corners of the limits file, the `[library]` of `signoff/kaupass.toml`, this bench with `at = {code = [0, 31]}`, and two rows that hold nodeb_cm_edge_mv and nodeb_cm_count_mv within 100 mV of vcm. The cells are the schematic netlists of commit e724313 (no cell or level file changed in the work tree). Each run took about 20 s for both codes. Every row was met on the schematic and no measure failed.
+The target builds the netlists and the counter, then runs `signoff sim runs/mode_change.toml mode_change --corner C` for tt, ss_cold and ff_hot. runs/mode_change.toml holds the three corners of the limits file, the `[library]` of `signoff/kaupass.toml`, this bench, and two rows that hold nodeb_cm_edge_mv and nodeb_cm_count_mv within 100 mV of vcm at codes 0 and 31. It lies outside signoff/, so CI does not run it.
+
+The figures below come from one run of that target on the work tree on commit 50ab446. The files changed against that commit were cells/ota/ota.py and ota.sch (degeneration resistors cut into 40 um segments, wire loads on the source nets), cells/capbank/capbank.py and capbank.sch, tools/core_devices.py, kaupass/measure.py and tests/test_measure.py, with new files that this deck does not read (layout scripts and benches of `ota` and `capbank`, signoff/ota.toml, signoff/capbank.toml, the run configurations). The netlists were built from the work tree. The three corners took 3 min 18 s in all. Both rows were met on the schematic at every corner and code, and no measure failed. That run simulated every cell from its schematic. The `[[cell]]` entries that make the target simulate the drawn `ota` and `capbank` extracted were added to runs/mode_change.toml after it, and the target has not been run with them.
 
 ## Results
 
@@ -42,60 +42,65 @@ tt, 1.8 V, 27 C
 
 | figure | code 0 | code 31 |
 |---|---|---|
-| nodeb_cm_before_mv | 11.7 | 5.9 |
-| nodeb_cm_edge_mv | 12.1 | 7.1 |
-| nodeb_cm_count_mv | 12.3 | 6.2 |
-| nodeb_cm_fall_mv | 21.1 | 14.2 |
-| gd_cmd_before_v / after | 1.2752 / 1.2756 | 1.2076 / 1.2079 |
-| gd_cmd_swing_mv | 2.9 | 3.0 |
-| fwd_cmd_before_v / after | 1.2752 / 1.2756 | 1.2076 / 1.2079 |
-| fwd_cmd_swing_mv | 2.9 | 3.0 |
-| ring_60_mv | 17.6 | 17.9 |
-| ring_140_mv | 22.1 | 20.6 |
-| ring_growth | 1.25 | 1.15 |
+| nodeb_cm_before_mv | 7.0 | 3.8 |
+| nodeb_cm_edge_mv | 9.7 | 8.6 |
+| nodeb_cm_count_mv | 7.3 | 3.4 |
+| nodeb_cm_fall_mv | 20.8 | 15.0 |
+| gd_cmd_before_v / after | 1.2615 / 1.2615 | 1.2045 / 1.1979 |
+| gd_cmd_swing_mv | 8.9 | 12.2 |
+| fwd_cmd_before_v / after | 1.2615 / 1.2615 | 1.2045 / 1.1979 |
+| fwd_cmd_swing_mv | 8.9 | 12.2 |
+| ring_60_mv | 17.7 | 18.2 |
+| ring_140_mv | 22.5 | 22.4 |
+| ring_growth | 1.27 | 1.23 |
 
 ss_cold, 1.62 V, -40 C, res and cap high
 
 | figure | code 0 | code 31 |
 |---|---|---|
-| nodeb_cm_before_mv | 0.9 | -8.4 |
-| nodeb_cm_edge_mv | -2.0 | -11.2 |
-| nodeb_cm_count_mv | 1.1 | -8.7 |
-| nodeb_cm_fall_mv | 3.7 | -8.7 |
-| gd_cmd_before_v / after | 0.9149 / 0.9149 | 0.8620 / 0.8617 |
-| gd_cmd_swing_mv | 2.5 | 5.3 |
-| fwd_cmd_before_v / after | 0.9149 / 0.9149 | 0.8620 / 0.8617 |
-| fwd_cmd_swing_mv | 2.5 | 5.3 |
-| ring_60_mv | 14.4 | 20.2 |
-| ring_140_mv | 17.2 | 22.8 |
+| nodeb_cm_before_mv | -6.4 | -11.5 |
+| nodeb_cm_edge_mv | -12.7 | -18.0 |
+| nodeb_cm_count_mv | -6.4 | -14.5 |
+| nodeb_cm_fall_mv | -6.4 | -14.5 |
+| gd_cmd_before_v / after | 0.9036 / 0.9034 | 0.8767 / 0.8589 |
+| gd_cmd_swing_mv | 7.1 | 33.8 |
+| fwd_cmd_before_v / after | 0.9036 / 0.9034 | 0.8767 / 0.8589 |
+| fwd_cmd_swing_mv | 7.1 | 33.8 |
+| ring_60_mv | 14.5 | 20.2 |
+| ring_140_mv | 17.3 | 22.9 |
 | ring_growth | 1.20 | 1.13 |
 
 ff_hot, 1.98 V, 125 C, res and cap low
 
 | figure | code 0 | code 31 |
 |---|---|---|
-| nodeb_cm_before_mv | 29.2 | 26.7 |
-| nodeb_cm_edge_mv | 30.8 | 29.3 |
-| nodeb_cm_count_mv | 30.3 | 27.5 |
-| nodeb_cm_fall_mv | 47.1 | 43.8 |
-| gd_cmd_before_v / after | 1.6729 / 1.6737 | 1.5881 / 1.5892 |
-| gd_cmd_swing_mv | 5.2 | 7.5 |
-| fwd_cmd_before_v / after | 1.6729 / 1.6737 | 1.5881 / 1.5892 |
-| fwd_cmd_swing_mv | 5.3 | 7.6 |
-| ring_60_mv | 20.5 | 10.5 |
-| ring_140_mv | 27.2 | 12.3 |
-| ring_growth | 1.32 | 1.17 |
+| nodeb_cm_before_mv | 24.0 | 24.4 |
+| nodeb_cm_edge_mv | 25.4 | 31.7 |
+| nodeb_cm_count_mv | 24.3 | 24.2 |
+| nodeb_cm_fall_mv | 37.9 | 35.8 |
+| gd_cmd_before_v / after | 1.6541 / 1.6540 | 1.5750 / 1.5723 |
+| gd_cmd_swing_mv | 10.6 | 13.5 |
+| fwd_cmd_before_v / after | 1.6541 / 1.6540 | 1.5750 / 1.5723 |
+| fwd_cmd_swing_mv | 10.6 | 13.5 |
+| ring_60_mv | 20.6 | 10.7 |
+| ring_140_mv | 27.7 | 13.4 |
+| ring_growth | 1.34 | 1.25 |
+
+ring_140_mv and ring_growth are not in the lines that `signoff sim` prints. They are computed here from the ring_late and ring_early measures that it does print.
 
 ## What the figures show
 
-- Node B's common mode does not move with the mode. Through the count window it stays within 1.1 mV of its value before tm rose, at every corner and both codes. The largest deviation at each tm edge is a glitch of 2.5 to 8 mV on the rising edge and 3 to 18 mV on the falling edge, coupled from the tm driver, which settles within 0.25 us. The common mode is nowhere near a rail.
-- The control voltages of the two common-mode loops at node B (cmd of G_d and of G_fwd) move by at most 1.1 mV across the rising edge. Their peak-to-peak of 2.5 to 7.6 mV over the run comes from the edge glitches. Outside the first 0.5 us after each edge they stay within a 1.7 mV band. The two read the same voltage within 0.05 mV, because both DDAs sense node B against the same vcm.
-- The ring starts from the kick and grows 1.13 to 1.32 times over the 80 us between the two ring windows, inside the growth of 1.5 allowed over the count. It decays once tm falls.
+- At code 0, node B's common mode does not move with the mode. Through the count window it stays within 0.25 mV of its value before tm rose, at every corner. At code 31 it stays within 0.5 mV at tt and ff_hot, but moves by 3.0 mV at ss_cold (-11.5 to -14.5 mV).
+- The largest deviation near each tm edge is a glitch of 6 to 13 mV on the rising edge and 9 to 14 mV on the falling edge. The common mode is nowhere near a rail.
+- At code 0 the control voltages of the two common-mode loops at node B (cmd of G_d and of G_fwd) move by at most 0.2 mV across the rising edge. At code 31 they step down by 6.6 mV at tt, 17.7 mV at ss_cold and 2.7 mV at ff_hot, so in test mode the loops correct a change in the branch currents at node B when every slice is on. The rows hold with more than 80 mV to spare. The two cmd nodes read the same voltage within 0.03 mV, because both DDAs sense node B against the same vcm.
+- The ring starts from the kick and grows 1.13 to 1.34 times over the 80 us between the two ring windows, inside the growth of 1.5 allowed over the count. It decays once tm falls.
+
+The step at code 31 was not in the earlier record of this run, which gave at most 1.1 mV. That record named a commit that is not in this history, so the two cannot be compared cell by cell. The same deck at ss_cold, code 31 with the `ota` schematic of commit 50ab446 (the other cells from the work tree) gives the same step of 17.7 mV (`signoff sim` of a private copy of runs/mode_change.toml), so the segmented resistors do not cause it. Its cause has not been found.
 
 Two things are not caused by the mode change but should be noted:
 
-- Node B sits 27 to 31 mV above vcm at ff_hot, and 8 mV below it at ss_cold code 31, in normal mode as much as in test mode. At ff_hot code 0, cmd is only 0.31 V below vdd.
-- At ff_hot code 31 the ring is 10.5 mV at 60 us, under the 15 to 30 mV expected at count start. The ring runs at 165 kHz there, so the 5 us kick lasts 0.83 of a period and its two edges nearly cancel. The same holds in part at ff_hot code 25, one of the tester's counting codes, where the ring is near 150 kHz. The comparator threshold of at most 3 mV still leaves margin.
+- Node B sits 24 mV above vcm at ff_hot, and 11.5 mV below it at ss_cold code 31, in normal mode as much as in test mode.
+- At ff_hot code 31 the ring is 10.7 mV at 60 us, under the 15 to 30 mV expected at count start. The ring runs near 165 kHz there, so the 5 us kick lasts about 0.83 of a period and its two edges nearly cancel. The comparator threshold of at most 3 mV still leaves margin.
 
 ## Not covered
 
