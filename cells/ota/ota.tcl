@@ -167,8 +167,9 @@ proc transistor {model w l nf d g s} {
     return $geometry
 }
 
-# A series stack of equal devices, joined in metal1 across their rings
-proc stack {model w l count d g s} {
+# A series stack of equal devices, joined in metal1 across their rings. Named inner nodes
+# also get straps, so that the legs of a split stack are joined there.
+proc stack {model w l count d g s {inner {}}} {
     global cursor row_y
     set previous {}
     for {set i 0} {$i < $count} {incr i} {
@@ -176,6 +177,7 @@ proc stack {model w l count d g s} {
         if {$i == 0} { set first $geometry }
         gate_stub $geometry $g
         if {$i == 0} { sd_stub $geometry 0 $d }
+        if {$i < $count - 1 && $inner ne {}} { sd_stub $geometry 1 [lindex $inner $i] }
         if {$previous ne {}} {
             set x1 [lindex [dict get $previous columns] 1]
             set x2 [lindex [dict get $geometry columns] 0]
@@ -212,11 +214,11 @@ foreach {name units split gate fingers width length count remainder} $slices {
 
 # CHANNELS
 set quiet {gp foldp foldn gn inp inn}
-# Each main gate net runs beside the sink net of its own side for a set length. That
-# coupling feeds the input forward to the output of the other side, which cancels the
-# gate to fold coupling of the input devices and keeps the second pole where it was.
+# Each main gate net runs 60 um beside the sink net of the output that its input devices
+# do not drive. The coupling there cancels the gate to fold coupling of the input devices,
+# which would otherwise pull the second pole below 40 MHz at ss_cold.
 set beside {gp sinkp gn sinkn}
-set beside_length 45.0
+set beside_length 60.0
 # The channel between two rows takes the gate straps of the row below and the source and
 # drain straps of the row above. Nets whose straps do not overlap share a metal3 track.
 # An upward strap must end below every downward strap of another net at the same x, and
@@ -644,6 +646,7 @@ proc input_row {} {
 # Positions as near their targets as the row allows: left to right without overlap, then
 # right to left inside the right edge. Items are {target-centre width}, sorted by target.
 proc spread {items gap right {left 0.0}} {
+    if {![llength $items]} { return {} }
     set starts {}
     set edge $left
     foreach item $items {
@@ -659,7 +662,17 @@ proc spread {items gap right {left 0.0}} {
         lset starts $i $start
         set edge $start
     }
-    return $starts
+    # then the whole row moves to put its mean error at zero, inside the edges
+    set error 0.0
+    foreach item $items start $starts {
+        lassign $item centre size
+        set error [expr {$error + $start + $size / 2.0 - $centre}]
+    }
+    set move [expr {-$error / [llength $items]}]
+    set last [lindex $items end 1]
+    set move [expr {max($move, $left - [lindex $starts 0])}]
+    set move [expr {min($move, $right - [lindex $starts end] - $last)}]
+    return [lmap start $starts { expr {$start + $move} }]
 }
 
 # TAIL TOP DEVICES
@@ -737,38 +750,51 @@ proc resistor_row {} {
     resistor_dummy
 }
 
-proc tail_pair {name} {
-    lassign $::slice($name) units split gate
-    foreach side {p n} {
-        stack nfet_01v8 [expr {$units * 2.0}] 16 3 mt$name${side}_1 $gate vss
-    }
-}
-
 # ROWS, FROM THE BOTTOM UP
 set rows {}
 proc row {label body} { lappend ::rows $label $body }
 
 # TAIL AND SINK ROWS
+# The lower tail stacks, each below its slice's tail top device. The P and N stacks of a row
+# are mirrored about its centre. The base and bit4 stacks are split into two legs a side,
+# placed P N N P, with their inner nodes joined.
+proc tail {name side} {
+    lassign $::slice($name) units split gate
+    stack nfet_01v8 [expr {$units * 2.0}] 16 3 mt$name${side}_1 $gate vss
+}
+
+proc tail_legs {name} {
+    lassign $::slice($name) units split gate
+    foreach side {p n n p} {
+        set leg [stack nfet_01v8 $units 16 3 mt$name${side}_1 $gate vss [list mt$name${side}_2 mt$name${side}_3]]
+        if {![info exists first]} { set first $leg }
+    }
+    ring_tie $first vss
+}
+
 row sinks {
-    ring_tie [stack nfet_01v8 3.2 16 3 mttestp_1 bn vss] vss
-    stack nfet_01v8 3.2 16 3 mttestn_1 bn vss
+    ring_tie [tail test p] vss
     stack nfet_01v8 3 16 3 sinkp sg vss
     stack nfet_01v8 3 16 3 sinkn sg vss
+    tail test n
 }
 row tails_small {
-    ring_tie [stack nfet_01v8 8 16 3 mtbit0p_1 tg0 vss] vss
-    stack nfet_01v8 8 16 3 mtbit0n_1 tg0 vss
-    tail_pair bit1
+    ring_tie [tail bit0 p] vss
+    tail bit1 n
+    tail bit1 p
+    tail bit0 n
 }
 row tails_middle {
-    ring_tie [stack nfet_01v8 16 16 3 mtbit2p_1 tg2 vss] vss
-    stack nfet_01v8 16 16 3 mtbit2n_1 tg2 vss
-    tail_pair bit3
+    ring_tie [tail bit2 p] vss
+    tail bit3 n
+    tail bit3 p
+    tail bit2 n
+}
+row tails_bit4 {
+    tail_legs bit4
 }
 row tails_large {
-    ring_tie [stack nfet_01v8 59.2 16 3 mtbasep_1 bn vss] vss
-    stack nfet_01v8 59.2 16 3 mtbasen_1 bn vss
-    tail_pair bit4
+    tail_legs base
 }
 
 # DEGENERATION RESISTORS AND TAIL TOP DEVICES
