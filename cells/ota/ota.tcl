@@ -167,9 +167,8 @@ proc transistor {model w l nf d g s} {
     return $geometry
 }
 
-# A series stack of equal devices, joined in metal1 across their rings. Named inner nodes
-# also get straps, so that the legs of a split stack are joined there.
-proc stack {model w l count d g s {inner {}}} {
+# A series stack of equal devices, joined in metal1 across their rings
+proc stack {model w l count d g s} {
     global cursor row_y
     set previous {}
     for {set i 0} {$i < $count} {incr i} {
@@ -177,7 +176,6 @@ proc stack {model w l count d g s {inner {}}} {
         if {$i == 0} { set first $geometry }
         gate_stub $geometry $g
         if {$i == 0} { sd_stub $geometry 0 $d }
-        if {$i < $count - 1 && $inner ne {}} { sd_stub $geometry 1 [lindex $inner $i] }
         if {$previous ne {}} {
             set x1 [lindex [dict get $previous columns] 1]
             set x2 [lindex [dict get $geometry columns] 0]
@@ -579,10 +577,10 @@ proc half_n {name} {
 }
 
 # INPUT SLICES
-# Each slice side is a cluster of its dump devices and its fold device, so its source net
-# stays short. The clusters of a slice's two sides are mirrored about the row centre, the
-# slices alternate P and N, and each fold device takes the inner end of its cluster. The
-# slices with one device a side are nearest the centre, so the fold nets stay short too.
+# The fold devices of every slice sit together at the row centre, which holds a dummy, each
+# slice's P and N mirrored about it and the slices alternating P and N towards it. The dump
+# devices of each slice side are grouped outside them, in the reverse order of the fold
+# devices, so that the test slice's dump devices adjoin its fold device.
 proc swap_side {side} { return [expr {$side eq "P" ? "N" : "P"}] }
 proc mirrored {left} {
     set right {}
@@ -755,21 +753,12 @@ set rows {}
 proc row {label body} { lappend ::rows $label $body }
 
 # TAIL AND SINK ROWS
-# The lower tail stacks, each below its slice's tail top device. The P and N stacks of a row
-# are mirrored about its centre. The base and bit4 stacks are split into two legs a side,
-# placed P N N P, with their inner nodes joined.
+# The lower tail stacks, each row holding the P and N stacks of two slices mirrored about
+# its centre. Every stack stays one device wide, as in the schematic, because a split
+# stack simulates with narrower devices and moves the code law.
 proc tail {name side} {
     lassign $::slice($name) units split gate
     stack nfet_01v8 [expr {$units * 2.0}] 16 3 mt$name${side}_1 $gate vss
-}
-
-proc tail_legs {name} {
-    lassign $::slice($name) units split gate
-    foreach side {p n n p} {
-        set leg [stack nfet_01v8 $units 16 3 mt$name${side}_1 $gate vss [list mt$name${side}_2 mt$name${side}_3]]
-        if {![info exists first]} { set first $leg }
-    }
-    ring_tie $first vss
 }
 
 row sinks {
@@ -790,11 +779,11 @@ row tails_middle {
     tail bit3 p
     tail bit2 n
 }
-row tails_bit4 {
-    tail_legs bit4
-}
 row tails_large {
-    tail_legs base
+    ring_tie [tail base p] vss
+    tail bit4 n
+    tail bit4 p
+    tail base n
 }
 
 # DEGENERATION RESISTORS AND TAIL TOP DEVICES
