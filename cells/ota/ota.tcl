@@ -211,16 +211,17 @@ foreach {name units split gate fingers width length count remainder} $slices {
 }
 
 # CHANNELS
-set quiet {gp foldp foldn gn inp inn}
+# The channel between two rows takes the gate straps of the row below and the source and
+# drain straps of the row above. Nets whose straps do not overlap share a metal3 track.
+# An upward strap must end below every downward strap of another net at the same x, and
+# twin nets that overlap never take neighbouring tracks.
+set quiet {gp foldp foldn gn inp inn}   ;# placed first, with no overlapping neighbour
+
 # Each main gate net runs 60 um beside the sink net of the output that its input devices
 # do not drive. The coupling there cancels the gate to fold coupling of the input devices,
 # which would otherwise pull the second pole below 40 MHz at ss_cold.
 set beside {gp sinkp gn sinkn}
 set beside_length 60.0
-# The channel between two rows takes the gate straps of the row below and the source and
-# drain straps of the row above. Nets whose straps do not overlap share a metal3 track.
-# An upward strap must end below every downward strap of another net at the same x, and
-# twin nets that overlap never take neighbouring tracks.
 foreach {first second} $beside {
     set pairs($first) $second
     set pairs($second) $first
@@ -244,6 +245,7 @@ proc pack {channel} {
         lappend xs($net) $x
         if {$direction eq "up"} { lappend ups [list $net $x] } else { lappend downs [list $net $x] }
     }
+    # spans
     array set low {}
     array set high {}
     foreach net [array names xs] {
@@ -262,6 +264,7 @@ proc pack {channel} {
         set low($follower) [expr {min($low($follower), $a - 0.4)}]
         set high($follower) [expr {max($high($follower), $b + 0.4)}]
     }
+    # strap order
     foreach pair $ups {
         lassign $pair lower x
         foreach other $downs {
@@ -271,12 +274,8 @@ proc pack {channel} {
             }
         }
     }
-    set order {}
-    foreach net [array names xs] { lappend order [list $net $low($net)] }
-    set waiting {}
-    foreach item [lsort -real -index 1 $order] { lappend waiting [lindex $item 0] }
-    # fold nets that only come down from the row above take the top of the channel, one
-    # free track below each, so that their straps stay short
+    # Fold nets that only come down from the row above take the top of the channel, with a
+    # free track below each, so that their straps stay short.
     set lifted {}
     foreach net {foldp foldn} {
         if {![info exists xs($net)]} continue
@@ -284,17 +283,19 @@ proc pack {channel} {
         foreach pair $ups { if {[lindex $pair 0] eq $net} { set rising 1 } }
         if {!$rising} { lappend lifted $net }
     }
-    set waiting [lmap net $waiting { expr {[lsearch -exact $lifted $net] < 0 ? $net : [continue]} }]
-    set first {}
-    set rest {}
-    foreach net $waiting {
-        if {[lsearch -exact $::quiet $net] >= 0} { lappend first $net } else { lappend rest $net }
-    }
+
+    # quiet nets first, the rest by left edge
     set waiting {}
     foreach net $::quiet {
-        if {[lsearch -exact $first $net] >= 0} { lappend waiting $net }
+        if {[info exists xs($net)] && [lsearch -exact $lifted $net] < 0} { lappend waiting $net }
     }
-    lappend waiting {*}$rest
+    set order {}
+    foreach net [array names xs] {
+        if {[lsearch -exact $::quiet $net] < 0} { lappend order [list $net $low($net)] }
+    }
+    foreach item [lsort -real -index 1 $order] { lappend waiting [lindex $item 0] }
+
+    # tracks from the bottom up
     set track 0
     set empty 0
     array set placed {}
