@@ -880,6 +880,7 @@ for {set round 0} {$round < 5} {incr round} {
 }
 for {set index 0} {$index <= [llength $rows] / 2} {incr index} { set channel_index(c$index) $index }
 
+# SIDEWAYS MOVES
 # A row whose downward straps would have to pass the upward straps of the row below in both
 # orders is moved sideways by a fraction of a micron until the order exists.
 proc ordered {channel shift} {
