@@ -37,6 +37,17 @@ build/layout/%.gds: cells/$$*/$$*.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@
 
+# The filter simulates the ota from Magic's extraction with its small and quiet coupling
+# capacitors lumped to vss, which halves the cost of a time point (doc/reduced-extraction.md).
+OTA_QUIET := bn bp cn cp vcm code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 tg0 tg1 tg2 tg3 tg4
+REDUCED := build/layout/ota_reduced.spice
+
+layouts: $(REDUCED)
+
+$(REDUCED): build/layout/ota.gds build/xschem/ota.spice tools/reduce_parasitics.py signoff/ota.toml
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) tools/reduce_parasitics.py build/extracted/ota.spice $@ --quiet "$(OTA_QUIET)" --threshold 0.5e-15
+
 # The committed pictures of the drawn cells, remade by hand after a layout change
 pictures: $(LAYOUTS)
 	for cell in $(DRAWN); do \

@@ -19,7 +19,8 @@ KICK_TIME = 5e-6
 TM_TO_KICK = 10e-6
 DECAY = 100e-6  # tm low after a code change, for the ring and the replica bias to settle
 POWER_UP = 80e-6  # the tail bias is within 0.07 mV of its final value 60 us after a fast supply ramp
-SETTLED = RESET_RELEASE + 1e-6  # first free moment of a run that starts from its operating point
+RESET_RELEASE_SETTLED = 1e-6  # from the operating point the counter needs only its reset pulse
+SETTLED = RESET_RELEASE_SETTLED + 1e-6  # first free moment of a run that starts from its operating point
 CLOCK_LEAD = 2e-6  # clock running before start and after the window
 MAX_STEP = 20e-9  # under half a clock period, so every half period of the smooth clock has a time point
 
@@ -87,7 +88,7 @@ class Stimulus:
         self.power_up = power_up
         self.reference = reference
         self.supply = rail(vdd, power_up)
-        self.reset = Wave().set(RESET_RELEASE, vdd)
+        self.reset = Wave().set(RESET_RELEASE if power_up else RESET_RELEASE_SETTLED, vdd)
         self.tm = Wave()
         self.start = Wave()
         self.kick = Wave()
@@ -152,6 +153,11 @@ class Stimulus:
             ".model kaupass_tester_one d_pullup",
             ".model kaupass_tester_flop d_dff clk_delay=1e-10 reset_delay=1e-10",
             ".model kaupass_tester_and d_and rise_delay=1e-10 fall_delay=1e-10",
+
+            # the run stops 0.5 us after the frame has been read
+            "aclkstop [read] [readv] kaupass_tester_stop",
+            ".model kaupass_tester_stop dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1f "
+            "t_rise=5e-7 t_fall=5e-7",
         ]
         if not self.reference:
             # tanh(11 sin) rises from 10 to 90% in 2 ns, through vdd/2 on CLOCK_START plus whole periods
@@ -304,23 +310,38 @@ def typical_frequency(code):
 
 
 def counts(corner, name, codes, temp=27.0, windows=None, power_up=True, reference=False):
-    """Counts at the codes given, successive in one transient, decoded from the frames.
+    """Counts at the codes given, one transient each, decoded from the frames. Returns the
+    counts as (code, count, start, end) and the waveforms of each transient.
 
-    Without windows, each window allows a ring 30% slower than typical at its code. A reference
-    run steps at most 2 ns inside the windows.
+    Each transient starts from the operating point at its code, as after a long wait on the
+    tester, and stops once the tester has read the frame. With power_up the first one ramps
+    the supply instead. Without windows, each window allows a ring 30% slower than typical at
+    its code. A reference run steps at most 2 ns inside the windows.
     """
-    stimulus = Stimulus(corner.vdd, codes[0], power_up, reference)
     if windows is None:
         windows = [window_for(typical_frequency(code), 0.7) for code in codes]
-    for code, window in zip(codes, windows):
-        stimulus.count(code, window)
-    stop = stimulus.free
+    results, waves = [], []
+    for index, (code, window) in enumerate(zip(codes, windows)):
+        result, wave = _count(corner, "%s_%d" % (name, code), code, temp, window, power_up and index == 0, reference)
+        results.append(result)
+        waves.append(wave)
+    return results, waves
+
+
+def _count(corner, name, code, temp, window, power_up, reference):
+    stimulus = Stimulus(corner.vdd, code, power_up, reference)
+    start, end = stimulus.count(code, window)
+    # XSPICE moves a code model's analog input by at most convabsstep (0.1 V) a Newton
+    # iteration, so each clock edge through the input bridge took about nine iterations. The
+    # bridges only compare with a threshold, so the bench lifts the limit. A reference run keeps it.
+    solver = ".options klu" if reference else ".options klu convabsstep=10"
     lines = stimulus.sources() + adc_load(corner.vdd, power_up=power_up) + [
-        ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm) v(xdut.osc)",
-        ".options klu",
+        ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm) v(xdut.osc) v(readv)",
+        solver,
         ".control",
         "set num_threads=1",
-        "tran 20n %g 0 %g" % (stop, MAX_STEP),
+        "stop when v(readv) > 0.99",
+        "tran 20n %g 0 %g" % (stimulus.free, MAX_STEP),
         "rusage all",
         "wrdata %s.txt v(clk) v(sdo) v(done) v(xdut.nodep)-v(xdut.noden) v(tm) v(xdut.osc)" % name,
     ] + draw_lines(name) + [
@@ -328,22 +349,19 @@ def counts(corner, name, codes, temp=27.0, windows=None, power_up=True, referenc
     ]
     run(corner, deck(corner, name, lines, temp))
     wave = table(corner, name + ".txt", ["clk", "sdo", "done", "node", "tm", "osc"])
-    results = []
-    for code, start, end in stimulus.counts:
-        inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
-        value = frame.decode(wave["time"][inside], wave["clk"][inside], wave["sdo"][inside],
-                             wave["done"][inside], corner.vdd)
+    inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
+    value = frame.decode(wave["time"][inside], wave["clk"][inside], wave["sdo"][inside],
+                         wave["done"][inside], corner.vdd)
 
-        # The ring's own edges give the count within one, so a lost or extra edge shows here.
-        ring = frame.replay(wave["time"][inside], wave["clk"][inside], wave["osc"][inside], start, corner.vdd)
-        if abs(value - ring) > 1:
-            raise BenchError("count %d at code %d, but the osc and clk waveforms give %d" % (value, code, ring))
-        results.append((code, value, start, end))
-    return results, wave
+    # The ring's own edges give the count within one, so a lost or extra edge shows here.
+    ring = frame.replay(wave["time"][inside], wave["clk"][inside], wave["osc"][inside], start, corner.vdd)
+    if abs(value - ring) > 1:
+        raise BenchError("count %d at code %d, but the osc and clk waveforms give %d" % (value, code, ring))
+    return (code, value, start, end), wave
 
 
 # MISMATCH DRAW
-DRAW_PROBE = "@c.xdut.xcore.xcap.xca0.c1[capacitance]"
+DRAW_PROBE = "@c.xdut.xcmp.xccp.c1[capacitance]"  # a schematic cell, so its name never follows a layout
 
 
 def draw_lines(name):
@@ -383,8 +401,8 @@ def trim(corner, offset, power_up=True):
         # The fit predicts the check count, so its window allows only a 10% miss.
         fit = tester.fit_readings([(code, count) for code, count, _, _ in fitted])
         window = window_for(fit.frequency(code), 0.9)
-        checked, wave = counts(corner, "count_check", [code], temp=TRIM_TEMP, windows=[window], power_up=power_up)
-        checks[code] = (checked[0], wave)
+        checked, waves = counts(corner, "count_check", [code], temp=TRIM_TEMP, windows=[window], power_up=False)
+        checks[code] = (checked[0], waves[0])
         return checked[0][1]
 
     return tester.trim(count_at, offset=offset), checks

@@ -44,7 +44,9 @@ Rsn srcn inn 10k
 Vmid vmid 0 {vdd/2}
 Vphi phi 0 pulse({vdd} 0 30.5u 2n 2n 498n 1u)
 Vphib phib 0 pulse(0 {vdd} 30.5u 2n 2n 498n 1u)
-Vreset reset 0 pulse(0 {vdd} 30.51u 2n 2n 478n 1u)
+* The reset falls inside the hold phase and sets no sample, so it comes from a smooth source
+* with 2 ns edges and no breakpoints: high from 30.511 us to 30.991 us in every period.
+Breset reset 0 v = {vdd}*u(time-30.25e-6)*0.5*(1+tanh(176*(sin(2*pi*1e6*(time-30.501e-6))-0.0628)))
 xadcp outp topp phi phib reset vmid vdd vss adc_side
 xadcn outn topn phi phib reset vmid vdd vss adc_side
 

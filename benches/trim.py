@@ -76,9 +76,10 @@ def main():
     else:
         expected = tester.Fit(result.slope, result.intercept).frequency(result.code)
         window = bench.window_for(expected, 0.85)
-        measured, wave = bench.counts(corner, "count_run", [result.code], temp=corner.temp, windows=[window],
-                                      power_up=False)
+        measured, waves = bench.counts(corner, "count_run", [result.code], temp=corner.temp, windows=[window],
+                                       power_up=False)
         code, count, start, end = measured[0]
+        wave = waves[0]
     counted_hz = frame.frequency_from_count(count)
     first, last = ring_amplitudes(wave, start, end, corner.vdd)
 

@@ -44,13 +44,14 @@ def main(folder):
                 decks += 1
                 for key in totals:
                     totals[key] += values.get(key, 0.0)
-        if decks == 0:
-            raise SystemExit("%s: no ngspice log with rusage" % bench)
         rows.append((bench, len(runs), decks, totals))
 
     print("| bench | runs | decks | time points | Newton iterations | run minutes |")
     print("|---|---|---|---|---|---|")
     for bench, runs, decks, totals in rows:
+        if decks == 0:
+            print("| %s | %d | no ngspice deck | | | |" % (bench, runs))
+            continue
         print("| %s | %d | %d | %d | %d | %.1f |" % (bench, runs, decks, totals["points"], totals["iterations"],
                                                   totals["seconds"] / 60))
     print("| total | %d | %d | %d | %d | %.1f |" % (

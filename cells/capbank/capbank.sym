@@ -10,6 +10,7 @@ E {}
 P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
 T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {Typed out by capbank.py with its schematic, so edit that script.} -100 145 0 0 0.1 0.1 {}
 B 5 117.5 -2.5 122.5 2.5 {name=ap dir=inout}
 L 7 100 0 120 0 {}
 T {ap} 95 -5 0 1 0.15 0.15 {}

@@ -88,67 +88,49 @@ The rows, from the bottom up:
 | row | contents |
 |---|---|
 | sinks | lower stacks of the test-slice tails, sink stacks MSP and MSN |
-| tails, three rows | lower three devices of every tail stack, four stacks a row: bit0 and bit1, bit2 and bit3, base and bit4 |
-| resistors | the 146 segments of the seven degeneration resistors in 14 halves, four dummy segments |
-| tops | the MLD stack, then the 14 tail top devices |
-| inputs | code switches and inverters of bits 0 to 2, the input devices between lvt dummies, those of bits 3 and 4 and the tsel inverter |
-| core | local bias, then the fold group with the main gate switches, NMOS cascodes and DDA tails about it, then the DDA pairs |
+| tails, three rows | lower three devices of every tail stack, the P and N stacks of a slice side by side (bit0 and bit1, bit2 and bit3, base and bit4) |
+| resistors | the 146 segments of the seven degeneration resistors, one dummy segment at each end |
+| inputs | fold and dump devices of every slice, the tail top devices at the row ends, lvt dummies at both ends |
+| pmos | code and tsel inverters, dump diode, local bias, fold sources, share devices and cascodes |
+| nmos | code switches, input switches, NMOS cascodes, DDA, local diodes and the MLD stack |
 
-Every device has its own guard ring, a p-tap ring for the nfets and an n-tap ring in the n-well of each pfet, tied to vdd on its own. Rings stand 0.5 um apart, and 1.5 um where a pfet meets an nfet. Gate straps leave a row upwards and source and drain straps downwards on metal2, and each ends on a metal3 track of the channel between two rows, which the two rows share. Nets whose straps do not overlap share a track. An upward strap must end below every downward strap of another net at the same x, and where no such order exists the upper row is moved sideways by up to 2 um. The fold, main gate and input nets keep a free track beside them, and the fold nets take the top of any channel that the gate nets do not use. Nets that reach more than one channel, and every port, are joined by a metal4 spine, with twin spines at least 4 um apart, and the ports are labelled on their spines with the schematic's names. The script first runs every row five times dry, placing and deleting the devices, so that tracks and spines are planned on the real positions before anything is drawn.
+Every device has its own guard ring, a p-tap ring for the nfets and an n-tap ring in the n-well of each pfet, tied to vdd on its own. Rings stand 0.5 um apart. Source and drain straps leave a row downwards and gate straps upwards on metal2, and each ends on its net's metal3 track in the channel beside the row. Nets that reach more than one channel, and every port, are joined by a metal4 spine near the middle of the net's straps, and the ports are labelled on their spines with the schematic's names. The lower devices of a stack are joined in metal1 across their rings.
 
 Matching as drawn:
 
-- The fold devices of all slices sit together at the centre of the input row, which holds an lvt dummy. Each slice's P and N devices are mirrored about it, and the slices alternate P and N towards it. The dump devices of each slice side are grouped outside the fold devices.
-- Each tail top device sits in the row below, under the middle of its slice side's sources, and the resistor half of that side sits under it. The source net runs from the resistor strap through the drain column of the tail top device to the input devices, and needs no spine.
-- Every resistor is built from 40 um unit segments and one remainder at 0.35 um on a 1 um pitch, and is split at the unit that leaves its two halves nearest in value. The join crosses the cell, but it is a virtual ground for the difference signal. Halves whose tail tops are close abut, and each run of halves has a dummy segment at both ends.
-- Every tail row holds the P and N stacks of two slices mirrored about its centre (bit0 P, bit1 N, bit1 P, bit0 N, and likewise). The sink stacks sit between the test stacks.
-- The fold sources, share devices and PMOS cascodes are mirrored about the share diode MCD, over the centre of the input row. The NMOS cascodes, main gate switches, DDA tails and park devices are mirrored about it next.
+- The fold devices of all slices sit together at the centre of the input row, each slice's P and N device mirrored about that one centre. The dump devices are mirrored about it in the same way, and the tail top devices take the row ends, P on the left and N on the right.
+- Every resistor is built from 40 um unit segments and one remainder at 0.35 um on a 1 um pitch. The resistor row lies directly under the input row and is centred under the fold devices, so its channel adjoins the input row's source channel.
+- The fold sources, share devices and cascodes are mirrored about the share diode MCD and centred over the fold devices.
 - The DDA devices are placed MDA1, MDB1, MDB2, MDA2, so that the sense pair and the reference pair share one centroid.
-- `gp` and `gn` each run 60 um beside `sinkp` and `sinkn`, 6.2 fF each. This feeds each gate forward into the output that its input devices do not drive, which cancels the gate to drain coupling of the input devices and holds the second pole (doc/failures/ota-second-pole-source-nets.md).
+- Twin nets go to opposite halves of a channel. The fold and main gate nets take the channel edge next to their row with a free track beside them.
 
-The cell is 215.3 um by 260.9 um, 56,170 um2 (ota.area_um2 of `signoff run signoff/ota.toml` on commit 1e8f400), which is 1.40 times the 0.04 mm2 budget. Magic extracts 2,351 fF of wiring capacitance (ota.wiring_fF).
+The cell is 223.1 um by 329.7 um, 73,566 um2 (ota.area_um2 of the sign-off run), which is 1.84 times the 0.04 mm2 budget. Magic extracts 2,539 fF of wiring capacitance (ota.wiring_fF).
 
 ### Extracted figures
 
-`signoff run signoff/ota.toml` ends in SIGNOFF PASS on commit 1e8f400: zero DRC errors in the KLayout deck and in Magic's full rules, 287 devices and 17 ports matched, and the ota_gm row met. The wiring of the main nets, against the layout of commit 650bbb6:
+`signoff run signoff/ota.toml` ends in SIGNOFF PASS on this change, above commit b65a470: zero DRC errors in the KLayout deck and in Magic's full rules, 287 devices and 17 ports matched, and the ota_gm row met. Its bench (`benches/ota_layout.sp`, ideal bias at the bias cell's voltages, outputs held) reads:
 
-| net | before, fF | now, fF |
-|---|---|---|
-| sbasep, sbasen | 39.5, 59.2 | 23.2, 26.2 |
-| stestp, stestn | 29.6, 34.7 | 12.5, 16.5 |
-| sbit0p, sbit0n | 37.6, 50.3 | 19.6, 21.9 |
-| sbit1p, sbit1n | 28.2, 30.2 | 16.4, 18.2 |
-| sbit2p, sbit2n | 33.6, 42.0 | 18.7, 20.1 |
-| sbit3p, sbit3n | 32.3, 27.4 | 11.5, 13.0 |
-| sbit4p, sbit4n | 32.6, 46.4 | 22.4, 26.3 |
-| foldp, foldn | 31.4, 29.0 | 30.6, 27.3 |
-| gp, gn | 55.9, 49.3 | 44.2, 49.0 |
-| inp, inn | 41.6, 40.0 | 17.9, 17.5 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_us, code 14 (row 5.6 to 8.4) | 6.964 | 6.255 | 7.635 |
+| p2_mhz | 56.6 | 41.3 | 65.6 |
+| excess_phase_deg | -0.082 | -0.088 | -0.072 |
 
-The bench of the sign-off run (`benches/ota_layout.sp`, ideal bias at the bias cell's voltages, outputs held) reads:
+The block bench `benches/ota.sp` was run by `signoff sim signoff/kaupass.toml ota --corner C` on the final schematic (resistor segments, no wire loads), and by the same command on a copy of signoff/kaupass.toml with a `[[cell]]` entry for ota that sets `layout = "build/layout/ota.gds"` and `parasitics = "c"`, for the extracted cell:
 
-| figure | tt before | tt now | ss_cold before | ss_cold now | ff_hot before | ff_hot now |
+| figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| gm_us, code 14 (row 5.6 to 8.4) | 6.964 | 6.964 | 6.255 | 6.255 | 7.635 | 7.635 |
-| p2_mhz | 56.6 | 57.5 | 41.3 | 42.1 | 65.6 | 66.1 |
-| excess_phase_deg | -0.082 | -0.049 | -0.088 | -0.055 | -0.072 | -0.040 |
-
-The block bench `benches/ota.sp` was run by `signoff sim signoff/kaupass.toml ota --corner C`, which simulates the cell extracted from build/layout/ota.gds, and `benches/stability.sp` by `signoff sim signoff/kaupass.toml stability --corner ss_cold`. The new figures are from commit 1e8f400 (the later script changes leave the drawn geometry as it is), the old ones from the layout of commit 650bbb6:
-
-| figure | tt before | tt now | ss_cold before | ss_cold now | ff_hot before | ff_hot now |
-|---|---|---|---|---|---|---|
-| gm_us | 6.964 | 6.964 | 6.255 | 6.255 | 7.635 | 7.635 |
-| gm_code_err_pct | 0.259 | 0.259 | 0.910 | 0.910 | 0.695 | 0.695 |
-| p2_mhz | 56.7 | 57.6 | 41.3 | 42.1 | 65.6 | 66.2 |
-| excess_phase_deg | -0.083 | -0.049 | -0.088 | -0.055 | -0.072 | -0.040 |
-| gain_db | 66.84 | 66.84 | 66.00 | 66.00 | 64.36 | 64.36 |
-| hd3_dbc | -54.46 | -54.46 | -47.57 | -47.57 | -59.75 | -59.71 |
+| gm_us | 6.964 | 6.964 | 6.257 | 6.255 | 7.635 | 7.635 |
+| gm_code_err_pct | 0.252 | 0.259 | 0.893 | 0.910 | 0.693 | 0.695 |
+| p2_mhz | 68.8 | 56.7 | 53.1 | 41.3 | 74.6 | 65.6 |
+| excess_phase_deg | -0.015 | -0.083 | -0.033 | -0.088 | 0.001 | -0.072 |
+| gain_db | 66.84 | 66.84 | 65.99 | 66.00 | 64.38 | 64.36 |
+| hd3_dbc | -54.46 | -54.46 | -47.53 | -47.57 | -59.38 | -59.75 |
 | vn_int_uv | 50.2 | 50.2 | 45.6 | 45.6 | 56.4 | 56.4 |
-| ocm_err_mv | 6.4 | 6.4 | -11.7 | -11.7 | 28.5 | 28.5 |
-| swap_lag_ns, code 31 | 0.62 | 0.54 | 3.78 | 3.35 | 0.36 | 0.32 |
-| pm_core_cm_deg (stability bench) | | | 63.5 | 64.4 | | |
+| ocm_err_mv | 5.8 | 6.4 | -12.6 | -11.7 | 27.9 | 28.5 |
+| swap_lag_ns, code 31 | 0.37 | 0.62 | 2.29 | 3.78 | 0.21 | 0.36 |
 
-Against the schematic without wiring (-0.015, -0.033 and 0.001 degrees at tt, ss_cold and ff_hot), the wiring now moves the excess phase by -0.022 to -0.041 degrees, where it moved it by -0.055 to -0.073 degrees before.
+The source nets carry 27 to 59 fF of wiring, the fold nets 29 and 31 fF, the main gate nets 49 and 56 fF and the input nets 40 and 42 fF. The lead of the source nets and the lag of the fold nets partly cancel in the excess phase.
 
 ## Known shortfalls
 
@@ -157,10 +139,9 @@ Against the schematic without wiring (-0.015, -0.033 and 0.001 degrees at tt, ss
 - The output common mode sits 28 mV above vcm at ff_hot. The fold and sink ratios drift apart over corners and the DDA gain leaves this residue.
 - The output capacitance the cell adds has not been simulated.
 - The code law depends on the resistor scales of bits 0 to 2, which were centred between ss_cold and ff_hot only, without mismatch.
-- The cell takes 56,170 um2 against the 0.04 mm2 budget. The lower tail stacks are single-finger devices of 16 um length, so the tail rows with their channels take 110 um of the height, and the bit4 stacks leave 27 um unused above them beside the base stacks. About 60 um of the resistor row's width is empty, and the channels still take more than a quarter of the height.
-- The source nets carry 11.5 to 26.3 fF, against the 13 fF that design review R18 estimated. The base and bit4 nets carry the long drain columns of their wide tail top and input devices, and the nets of bit0, bit1 and bit2 span the group of dump devices.
-- The resistor halves lie in the order of their tail top devices, not interleaved between slices, and each resistor's join crosses the cell.
-- The P and N tail stacks are mirrored in their rows but placed whole, not interleaved device by device. Splitting the base and bit4 stacks into legs of half width, placed P N N P, saved about 1,000 um2, but the narrower devices moved gm_code_err_pct at ss_cold from 0.910 to 0.941 (`signoff sim signoff/kaupass.toml ota --corner ss_cold` on commit 303336f), so the stacks stay whole. The tail top devices are in source order, not in a matched row.
-- On the extracted cell the swap lag at ss_cold, code 31, is 3.35 ns against the 3 ns of the swap. It comes from the fold, main gate and input wiring.
-- The second pole at ss_cold relies on the 6.2 fF from each main gate net to the sink net beside it, a wiring capacitance that follows the cap corner.
+- The cell takes 73,566 um2 against the 0.04 mm2 budget. The tail stacks are single-finger devices of 16 um length in rows of one height each, so the base stacks set a 59 um row, and the channels, with one track for every net, take about half the height.
+- The tail top devices are in the input row and on its source channel, but at the row ends, 60 to 100 um from their pair rather than beside it. The source nets carry 27 to 59 fF where design review R18 estimated 13 fF.
+- The segments of each resistor are contiguous and in slice order, not interleaved between slices, and the resistor row has one dummy segment at each end only.
+- The P and N tail and sink stacks are placed whole, side by side, and not interleaved device by device. The MLD stack sits in the nmos row.
+- On the extracted cell the second pole at ss_cold is 41.3 MHz against the 40 MHz row, and the swap lag at ss_cold, code 31, is 3.78 ns against the 3 ns of the swap. Both come from the fold, main gate and input wiring.
 - `ota.tcl` repeats the segment counts and remainder lengths of `ota.py` in its own table, so a change to the resistors must be made in both (LVS reports a difference).

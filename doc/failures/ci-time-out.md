@@ -27,3 +27,19 @@ Fixes:
 - The tester clock on the clk pin is a smooth wave (tanh of a sine, 2 ns from 10 to 90%) with no breakpoints, and count transients step at most 20 ns so that every half period has a time point. From the operating point, one count at code 25 read 1082 with both clocks and took 88 s and 9,358 points with the smooth clock against 119 s and 14,949 points with the digital one at a 50 ns step.
 
 Tried and not taken: `set xtrtol=7`, which keeps ngspice from lowering trtol to 1 when XSPICE devices are present, saved 7% on the count transient; `.options bypass=1` moves THD (design review R14).
+
+## Third round: the drawn core
+
+The first whole run with both cells extracted (a clean clone of commit 650bbb6, 2026-12-24, 8 cores) was stopped after 25 minutes, with no trim finished. One count transient of two counts took 816 s for 26,578 points and 138,735 iterations. Three causes were measured on single decks.
+
+- The extracted `ota` has 1,727 capacitors. The same 70 us count deck took 117 s with it and 79 s with the schematic, at the same points and iterations. Most of the capacitors are couplings under 0.5 fF between signal nets.
+- XSPICE moves a code model's analog input by at most 0.1 V a Newton iteration (the option convabsstep). Every 1.8 V clock edge through the counter's input bridge therefore took about nine iterations. A deck of a B-source clock, one adc_bridge and a diode gave 8,011 iterations for 1,008 points, and 2,014 with `convabsstep=10`. On the drawn core, one count to 150 us took 113,424 iterations for 5,760 points with the default and 17,445 for 5,767 with the option.
+- A count transient stepped at most 20 ns over its whole length, including the decay between the two fit codes and the tail of each window after the frame.
+
+Fixes:
+- The filter simulates the `ota` from Magic's extraction with every coupling to a quiet net (supplies, bias, code and tail-gate nets) and every coupling under 0.5 fF between signal nets moved to vss at both ends (tools/reduce_parasitics.py, built by `make layouts`). Each net keeps its whole capacitance. On the old layout the same deck took 77 s, and the AC at tt, code 13 gave f3db 95.024 kHz against 95.032, fp 88.060 against 88.065 kHz, Q 0.8002 in both, fz 481.50 against 481.47 kHz and 52.27 against 52.26 dB at 500 kHz (decks taken from the trim run of that clone, with the two netlists).
+- Count decks set `convabsstep=10`. The bridges only compare with a threshold, so the limit did nothing but slow them. Reference runs keep the default.
+- Each count is its own transient from the operating point at its code, and it stops 0.5 us after the tester has read the frame (`stop when` on a ramp from the read flop). The counter's reset is released at 1 us. The largest step stays 20 ns.
+- In the THD deck the ADC's reset, which falls inside the hold phase, comes from a smooth source. At tt, code 0, on the drawn core, THD was -57.085 dBc against -57.094 dBc with the pulse source, with 8,809 points against 11,083.
+
+Tried and not taken: a largest step of 30 ns, which still leaves a time point in every half period of the clock. At tt it cut a count's points by a third, but mismatch sample 2 read its check frame with a parity error. A likely cause, not confirmed, is the tester's decoder, which takes sdo at falling clock edges found by interpolating between time points 30 ns apart.
