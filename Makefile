@@ -78,6 +78,8 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
+	signoff run signoff/ota.toml
+	signoff run signoff/capbank.toml
 	signoff run signoff/kaupass.toml
 
 clean:

@@ -17,7 +17,6 @@ CLOCK_START = 12e-6
 KICK_VOLTS = 10e-3  # differential, at the source
 KICK_TIME = 5e-6
 TM_TO_KICK = 10e-6
-DECAY = 100e-6  # tm low after a code change, for the ring and the replica bias to settle
 POWER_UP = 80e-6  # the tail bias is within 0.07 mV of its final value 60 us after a fast supply ramp
 RESET_RELEASE_SETTLED = 1e-6  # from the operating point the counter needs only its reset pulse
 SETTLED = RESET_RELEASE_SETTLED + 1e-6  # first free moment of a run that starts from its operating point
@@ -78,7 +77,7 @@ def clock_fall(moment):
 
 
 class Stimulus:
-    """Tester sequence: supply, reset, code, test-mode counts, input signal.
+    """Tester sequence: supply, reset, code, one test-mode count, input signal.
 
     With power_up the supply, code and references ramp up from 0 and the first count waits
     POWER_UP; without it the run starts from the operating point at full supply."""
@@ -93,22 +92,12 @@ class Stimulus:
         self.start = Wave()
         self.kick = Wave()
         self.bits = [rail(vdd * ((code >> bit) & 1), power_up) for bit in range(5)]
-        self.code = code
-        self.counts = []
         self.clocked = []
         self.free = POWER_UP if power_up else SETTLED
 
-    def set_code(self, moment, code, edge=EDGE):
-        for bit, wave in enumerate(self.bits):
-            wave.set(moment, self.vdd * ((code >> bit) & 1), edge)
-        self.code = code
-
-    def count(self, code, window):
-        """One count: code with tm low, tm high, kick, start at the kick's end, frame, tm low."""
+    def count(self, window):
+        """One count at the stimulus's code: tm high, kick, start at the kick's end, frame, tm low."""
         moment = self.free
-        if code != self.code:
-            self.set_code(moment, code)
-            moment += DECAY
         self.tm.set(moment, self.vdd)
         kick = moment + TM_TO_KICK
         self.kick.set(kick, KICK_VOLTS).set(kick + KICK_TIME, 0.0)
@@ -117,7 +106,6 @@ class Stimulus:
         end = start + window
         self.start.set(end, 0.0)
         self.tm.set(end + 1e-6, 0.0)
-        self.counts.append((code, start, end))
         self.clocked.append((start - CLOCK_LEAD, end + CLOCK_LEAD))
         self.free = end + 2e-6
         return start, end
@@ -330,14 +318,14 @@ def counts(corner, name, codes, temp=27.0, windows=None, power_up=True, referenc
 
 def _count(corner, name, code, temp, window, power_up, reference):
     stimulus = Stimulus(corner.vdd, code, power_up, reference)
-    start, end = stimulus.count(code, window)
+    start, end = stimulus.count(window)
     # XSPICE moves a code model's analog input by at most convabsstep (0.1 V) a Newton
     # iteration, so each clock edge through the input bridge took about nine iterations. The
-    # bridges only compare with a threshold, so the bench lifts the limit. A reference run keeps it.
-    solver = ".options klu" if reference else ".options klu convabsstep=10"
+    # bridges only compare with a threshold, so the limit is lifted. It changes the path of
+    # Newton's method, not the point it converges to, so a reference run lifts it too.
     lines = stimulus.sources() + adc_load(corner.vdd, power_up=power_up) + [
         ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm) v(xdut.osc) v(readv)",
-        solver,
+        ".options klu convabsstep=10",
         ".control",
         "set num_threads=1",
         "stop when v(readv) > 0.99",

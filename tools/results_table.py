@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Prints the README's table of results from the run folders of a whole sign-off.
+
+Usage: python3 tools/results_table.py build/signoff/kaupass"""
+import os
+import re
+import sys
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+# label, bench, figure, run folder pattern with {corner}, format
+ROWS = [
+    ("trimmed code at 27 C", "trim", "code", "{corner}_temp_27", "%d"),
+    ("f3db at 27 C (kHz)", "trim", "f3db_khz", "{corner}_temp_27", "%.2f"),
+    ("f3db at -40 C with the 27 C code (kHz)", "trim", "f3db_khz", "{corner}_temp_-40", "%.2f"),
+    ("f3db at 125 C with the 27 C code (kHz)", "trim", "f3db_khz", "{corner}_temp_125", "%.2f"),
+    ("attenuation at 500 kHz, 27 C (dB)", "trim", "atten_500k_db", "{corner}_temp_27", "%.1f"),
+    ("output noise, 125 C (uVrms)", "trim", "noise_uvrms", "{corner}_temp_125", "%.1f"),
+    ("pole error, 27 C (%)", "trim", "pole_error_pct", "{corner}_temp_27", "%.2f"),
+    ("THD, code 0 (dBc)", "thd", "thd_dbc", "{corner}_code_0", "%.1f"),
+    ("THD, code 31 (dBc)", "thd", "thd_dbc", "{corner}_code_31", "%.1f"),
+    ("passband gain at 10 kHz, whole chain (dB)", "function", "gain_10k_db", "{corner}", "%.2f"),
+    ("500 kHz rejection, whole chain (dB)", "function", "rejection_500k_db", "{corner}", "%.1f"),
+    ("supply current (uA)", "idd", "idd_ua", "{corner}", "%.1f"),
+    ("buffer differential phase margin (deg)", "stability", "pm_buffer_dm_deg", "{corner}", "%.1f"),
+    ("buffer common-mode phase margin (deg)", "stability", "pm_buffer_cm_deg", "{corner}", "%.1f"),
+    ("core common-mode phase margin (deg)", "stability", "pm_core_cm_deg", "{corner}", "%.1f"),
+    ("beta-multiplier current after a 10 us ramp (uA)", "startup", "iref_fast_ua", "{corner}", "%.2f"),
+    ("ota HD3, code 0 (dBc)", "ota", "hd3_dbc", "{corner}", "%.1f"),
+    ("ota second pole (MHz)", "ota", "p2_mhz", "{corner}", "%.1f"),
+    ("ota excess phase at 92.7 kHz (deg)", "ota", "excess_phase_deg", "{corner}", "%.3f"),
+    ("ota Gm against (30 + code) (%)", "ota", "gm_code_err_pct", "{corner}", "%.2f"),
+]
+
+
+def figures(folder):
+    """Every 'name = value' line that a run printed, from its command, post or deck log."""
+    found = {}
+    for name in ("run.log", "command.log", "post.log"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = LINE.match(line.strip())
+                if match:
+                    found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def main(root):
+    spec = os.path.join(root, "spec")
+    if not os.path.isdir(spec):
+        raise SystemExit("no spec folder in %s" % root)
+    print("| row | %s |" % " | ".join(CORNERS))
+    print("|---|%s" % ("---|" * len(CORNERS)))
+    for label, bench, figure, pattern, form in ROWS:
+        cells = []
+        for corner in CORNERS:
+            folder = os.path.join(spec, bench, pattern.format(corner=corner))
+            value = figures(folder).get(figure) if os.path.isdir(folder) else None
+            cells.append(form % value if value is not None else "no figure")
+        print("| %s | %s |" % (label, " | ".join(cells)))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    main(sys.argv[1])

@@ -106,6 +106,8 @@ Matching as drawn:
 
 The cell is 223.1 um by 329.7 um, 73,566 um2 (ota.area_um2 of the sign-off run), which is 1.84 times the 0.04 mm2 budget. Magic extracts 2,539 fF of wiring capacitance (ota.wiring_fF).
 
+The filter's benches simulate this cell from Magic's extraction with every coupling to a quiet net and every coupling under 0.5 fF moved to vss (`tools/reduce_parasitics.py`, built by `make layouts`), which keeps each net's capacitance and cuts the cost of a time point by a third (doc/failures/ci-time-out.md). `signoff/ota.toml` judges Magic's netlist as it is.
+
 ### Extracted figures
 
 `signoff run signoff/ota.toml` ends in SIGNOFF PASS on this change, above commit b65a470: zero DRC errors in the KLayout deck and in Magic's full rules, 287 devices and 17 ports matched, and the ota_gm row met. Its bench (`benches/ota_layout.sp`, ideal bias at the bias cell's voltages, outputs held) reads:
@@ -145,3 +147,4 @@ The source nets carry 27 to 59 fF of wiring, the fold nets 29 and 31 fF, the mai
 - The P and N tail and sink stacks are placed whole, side by side, and not interleaved device by device. The MLD stack sits in the nmos row.
 - On the extracted cell the second pole at ss_cold is 41.3 MHz against the 40 MHz row, and the swap lag at ss_cold, code 31, is 3.78 ns against the 3 ns of the swap. Both come from the fold, main gate and input wiring.
 - `ota.tcl` repeats the segment counts and remainder lengths of `ota.py` in its own table, so a change to the resistors must be made in both (LVS reports a difference).
+- A rework of the script (commit 0ff1a41) put the tail top devices and resistor halves under their slice and shrank the cell to 56,170 um2, but the filter's runs failed with it, for a cause not yet found (doc/failures/ota-layout-rework-runs.md). This layout is the one in the product.

@@ -38,7 +38,7 @@ The first whole run with both cells extracted (a clean clone of commit 650bbb6, 
 
 Fixes:
 - The filter simulates the `ota` from Magic's extraction with every coupling to a quiet net (supplies, bias, code and tail-gate nets) and every coupling under 0.5 fF between signal nets moved to vss at both ends (tools/reduce_parasitics.py, built by `make layouts`). Each net keeps its whole capacitance. On the old layout the same deck took 77 s, and the AC at tt, code 13 gave f3db 95.024 kHz against 95.032, fp 88.060 against 88.065 kHz, Q 0.8002 in both, fz 481.50 against 481.47 kHz and 52.27 against 52.26 dB at 500 kHz (decks taken from the trim run of that clone, with the two netlists).
-- Count decks set `convabsstep=10`. The bridges only compare with a threshold, so the limit did nothing but slow them. Reference runs keep the default.
+- Count decks set `convabsstep=10`. The bridges only compare with a threshold, so the limit did nothing but slow them. It changes the path of Newton's method and not the point it converges to, so the reference runs of design review R16 set it too, and differ from the bench only in their clock and their 2 ns step.
 - Each count is its own transient from the operating point at its code, and it stops 0.5 us after the tester has read the frame (`stop when` on a ramp from the read flop). The counter's reset is released at 1 us. The largest step stays 20 ns.
 - In the THD deck the ADC's reset, which falls inside the hold phase, comes from a smooth source. At tt, code 0, on the drawn core, THD was -57.085 dBc against -57.094 dBc with the pulse source, with 8,809 points against 11,083.
 
