@@ -37,10 +37,11 @@ def small_signal(corner, code):
         "xadcn outn topn phi phib reset vmid vdd vss adc_side",
         ".control",
         "set num_threads=1",
-        # The operating point comes from a 300 us supply ramp and settling: at ss, 1.62 V the
+        # The operating point comes from 100 us of settling at full supply: at ss, 1.62 V the
         # drawn core defeated gmin and source stepping, and ngspice's own fallback stopped with
-        # the tail line's power-up boost still on and node A at 0.29 V.
-        "optran 0 0 0 100n 300u 20u",
+        # the tail line's power-up boost still on and node A at 0.29 V. With a supply ramp the
+        # settling itself stopped on a comparator node at -40 C.
+        "optran 0 0 0 100n 100u 0",
         "op",
         "let supply_ua = -i(Vdd)*1e6",
         'echo "op_supply_ua = $&supply_ua" > op.txt',

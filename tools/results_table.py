@@ -9,28 +9,30 @@ import sys
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
-# label, bench, figure, run folder pattern with {corner}, format
+# label, limit, bench, figure, run folder pattern with {corner}, format
 ROWS = [
-    ("trimmed code at 27 C", "trim", "code", "{corner}_temp_27", "%d"),
-    ("f3db at 27 C (kHz)", "trim", "f3db_khz", "{corner}_temp_27", "%.2f"),
-    ("f3db at -40 C with the 27 C code (kHz)", "trim", "f3db_khz", "{corner}_temp_-40", "%.2f"),
-    ("f3db at 125 C with the 27 C code (kHz)", "trim", "f3db_khz", "{corner}_temp_125", "%.2f"),
-    ("attenuation at 500 kHz, 27 C (dB)", "trim", "atten_500k_db", "{corner}_temp_27", "%.1f"),
-    ("output noise, 125 C (uVrms)", "trim", "noise_uvrms", "{corner}_temp_125", "%.1f"),
-    ("pole error, 27 C (%)", "trim", "pole_error_pct", "{corner}_temp_27", "%.2f"),
-    ("THD, code 0 (dBc)", "thd", "thd_dbc", "{corner}_code_0", "%.1f"),
-    ("THD, code 31 (dBc)", "thd", "thd_dbc", "{corner}_code_31", "%.1f"),
-    ("passband gain at 10 kHz, whole chain (dB)", "function", "gain_10k_db", "{corner}", "%.2f"),
-    ("500 kHz rejection, whole chain (dB)", "function", "rejection_500k_db", "{corner}", "%.1f"),
-    ("supply current (uA)", "idd", "idd_ua", "{corner}", "%.1f"),
-    ("buffer differential phase margin (deg)", "stability", "pm_buffer_dm_deg", "{corner}", "%.1f"),
-    ("buffer common-mode phase margin (deg)", "stability", "pm_buffer_cm_deg", "{corner}", "%.1f"),
-    ("core common-mode phase margin (deg)", "stability", "pm_core_cm_deg", "{corner}", "%.1f"),
-    ("beta-multiplier current after a 10 us ramp (uA)", "startup", "iref_fast_ua", "{corner}", "%.2f"),
-    ("ota HD3, code 0 (dBc)", "ota", "hd3_dbc", "{corner}", "%.1f"),
-    ("ota second pole (MHz)", "ota", "p2_mhz", "{corner}", "%.1f"),
-    ("ota excess phase at 92.7 kHz (deg)", "ota", "excess_phase_deg", "{corner}", "%.3f"),
-    ("ota Gm against (30 + code) (%)", "ota", "gm_code_err_pct", "{corner}", "%.2f"),
+    ("trimmed code at 27 C", "", "trim", "code", "{corner}_temp_27", "%d"),
+    ("f3db at 27 C (kHz)", "95 to 105", "trim", "f3db_khz", "{corner}_temp_27", "%.2f"),
+    ("f3db at -40 C with the 27 C code (kHz)", "85 to 115", "trim", "f3db_khz", "{corner}_temp_-40", "%.2f"),
+    ("f3db at 125 C with the 27 C code (kHz)", "85 to 115", "trim", "f3db_khz", "{corner}_temp_125", "%.2f"),
+    ("attenuation at 500 kHz, 125 C (dB)", "at least 30", "trim", "atten_500k_db", "{corner}_temp_125", "%.1f"),
+    ("output noise, 125 C (uVrms)", "at most 120", "trim", "noise_uvrms", "{corner}_temp_125", "%.1f"),
+    ("pole error, 27 C (%)", "at most 2", "trim", "pole_error_pct", "{corner}_temp_27", "%.2f"),
+    ("THD, code 0 (dBc)", "at most -40", "thd", "thd_dbc", "{corner}_code_0", "%.1f"),
+    ("THD, code 31 (dBc)", "at most -40", "thd", "thd_dbc", "{corner}_code_31", "%.1f"),
+    ("passband gain at 10 kHz, whole chain (dB)", "-0.5 to 0.5", "function", "gain_10k_db", "{corner}", "%.2f"),
+    ("500 kHz rejection, whole chain (dB)", "at least 30", "function", "rejection_500k_db", "{corner}", "%.1f"),
+    ("supply current (uA)", "at most 700", "idd", "idd_ua", "{corner}", "%.1f"),
+    ("buffer differential phase margin (deg)", "at least 60", "stability", "pm_buffer_dm_deg", "{corner}", "%.1f"),
+    ("buffer common-mode phase margin (deg)", "at least 45", "stability", "pm_buffer_cm_deg", "{corner}", "%.1f"),
+    ("core common-mode phase margin (deg)", "at least 45", "stability", "pm_core_cm_deg", "{corner}", "%.1f"),
+    ("beta-multiplier current after a 10 us ramp (uA)", "at least 1", "startup", "iref_fast_ua", "{corner}", "%.2f"),
+    ("beta-multiplier current after a 1 ms ramp (uA)", "at least 1", "startup", "iref_slow_ua", "{corner}", "%.2f"),
+    ("ota HD3, code 0 (dBc)", "at most -47", "ota", "hd3_dbc", "{corner}", "%.1f"),
+    ("ota second pole (MHz)", "at least 40", "ota", "p2_mhz", "{corner}", "%.1f"),
+    ("ota DC gain (dB)", "at least 60", "ota", "gain_db", "{corner}", "%.1f"),
+    ("ota excess phase at 92.7 kHz (deg)", "-0.15 to 0.15", "ota", "excess_phase_deg", "{corner}", "%.3f"),
+    ("ota Gm against (30 + code) (%)", "at most 1", "ota", "gm_code_err_pct", "{corner}", "%.2f"),
 ]
 
 
@@ -53,15 +55,15 @@ def main(root):
     spec = os.path.join(root, "spec")
     if not os.path.isdir(spec):
         raise SystemExit("no spec folder in %s" % root)
-    print("| row | %s |" % " | ".join(CORNERS))
-    print("|---|%s" % ("---|" * len(CORNERS)))
-    for label, bench, figure, pattern, form in ROWS:
+    print("| row | limit | %s |" % " | ".join(CORNERS))
+    print("|---|---|%s" % ("---|" * len(CORNERS)))
+    for label, limit, bench, figure, pattern, form in ROWS:
         cells = []
         for corner in CORNERS:
             folder = os.path.join(spec, bench, pattern.format(corner=corner))
             value = figures(folder).get(figure) if os.path.isdir(folder) else None
             cells.append(form % value if value is not None else "no figure")
-        print("| %s | %s |" % (label, " | ".join(cells)))
+        print("| %s | %s | %s |" % (label, limit, " | ".join(cells)))
 
 
 if __name__ == "__main__":

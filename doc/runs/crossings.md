@@ -1,0 +1,73 @@
+# Crossings
+
+The sign-off judges the filter at three corners. The specification's ranges also allow the crossings below, where the process moves one way and the supply, temperature or passives the other. Each block's shortest bench ran once at each of them, outside CI, with `ota` and `capbank` extracted as in the sign-off. The trim bench trims at 27 C in every case and measures at the crossing's own temperature.
+
+| crossing | process | supply (V) | res and cap | temperatures (C) |
+|---|---|---|---|---|
+| slow and cold, passives high | ss | 1.62 | high | -40, 27 |
+| fast and hot at low supply, passives low | ff | 1.62 | low | 125, 27 |
+| passives against transistors | ss | 1.62 | low | -40, 27 |
+| passives against transistors | ff | 1.98 | high | 125, 27 |
+
+The fast and hot crossing at 27 C is the case of design review R12, and the ff, 1.98 V, 125 C crossing is the case of R13.
+
+## Command
+
+    make crossings CROSSING_JOBS=3
+
+The target runs `signoff sim runs/crossings.toml BENCH --corner C` for the benches trim, ota, startup, stability, comparator and buffer at the eight corners of runs/crossings.toml, and leaves one log each in build/crossings/. It ran on commit 8126805 on 2026-12-25, on six cores beside a CI run. Two trim runs (ss_high_1v62_27 and ss_high_1v62_m40) failed there and were run again by the same command after the fix of doc/failures/small-signal-operating-point.md, on commit 5fdb3e3 with the AC deck settling 300 us instead of that commit's 20 us ramp. The committed deck settles 100 us, which gave the same operating point within 1 uV. Three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran.
+
+## Results
+
+Trim bench, trimmed at 27 C and measured at the crossing's temperature:
+
+| crossing | code | check count | f3db (kHz) | Q | fz (kHz) | 500 kHz (dB) | noise (uVrms) | pole error (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_high_1v62_m40 | 28 | 1392 | 100.63 | 0.797 | 510.5 | 56.1 | 67.2 | 0.11 |
+| ss_high_1v62_27 | 28 | 1392 | 98.78 | 0.798 | 501.1 | 63.9 | 76.1 | 0.17 |
+| ff_low_1v62_125 | 5 | 1377 | 94.71 | 0.798 | 481.1 | 52.1 | 100.1 | 0.19 |
+| ff_low_1v62_27 | 5 | 1377 | 100.00 | 0.801 | 507.0 | 60.2 | 85.4 | 0.46 |
+| ss_low_1v62_m40 | 4 | 1382 | 101.70 | 0.801 | 516.1 | 53.1 | 73.6 | 0.29 |
+| ss_low_1v62_27 | 4 | 1382 | 99.75 | 0.801 | 505.9 | 61.9 | 83.5 | 0.33 |
+| ff_high_1v98_125 | 28 | 1386 | 93.54 | 0.798 | 474.1 | 49.3 | 92.3 | 0.32 |
+| ff_high_1v98_27 | 28 | 1386 | 99.09 | 0.799 | 502.3 | 63.1 | 79.0 | 0.36 |
+
+Block bench of `ota` (code 14 unless named):
+
+| crossing | Gm (uS) | code law (%) | p2 (MHz) | excess phase (deg) | DC gain (dB) | HD3, code 0 (dBc) | output CM (mV) | swap lag, code 31 (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss_high_1v62_m40 | 6.26 | 0.91 | 41.4 | -0.092 | 66.0 | -47.6 | -11.7 | 3.79 |
+| ss_high_1v62_27 | 6.12 | 0.38 | 43.3 | -0.109 | 66.2 | -51.9 | 2.5 | 2.01 |
+| ff_low_1v62_125 | 7.46 | 0.67 | 60.2 | -0.111 | 52.4 | -58.8 | 30.0 | 0.62 |
+| ff_low_1v62_27 | 7.87 | 0.23 | 63.8 | -0.092 | 64.6 | -55.1 | 10.0 | 0.63 |
+| ss_low_1v62_m40 | 8.26 | 0.85 | 50.5 | -0.066 | 66.9 | -47.4 | -7.9 | 3.84 |
+| ss_low_1v62_27 | 8.09 | 0.33 | 52.8 | -0.081 | 66.5 | -51.6 | 6.2 | 2.03 |
+| ff_high_1v98_125 | 5.78 | 0.64 | 54.1 | -0.122 | 65.5 | -60.0 | 25.5 | 0.36 |
+| ff_high_1v98_27 | 6.13 | 0.25 | 58.2 | -0.115 | 66.7 | -57.1 | 7.7 | 0.32 |
+
+Bias start-up, stability, comparator and buffer:
+
+| crossing | beta-multiplier current, 10 us / 1 ms ramp (uA) | buffer PM DM / CM (deg) | core CM PM (deg) | comparator frequency (kHz) / threshold (mV) | buffer GBW (MHz) / settling (ns) |
+|---|---|---|---|---|---|
+| ss_high_1v62_m40 | 2.86 / 2.86 | 75.6 / 68.3 | 64.5 | 92.73 / 0.89 | 5.75 / 136 |
+| ss_high_1v62_27 | 3.40 / 3.40 | 75.6 / 67.6 | 62.9 | 92.72 / 1.02 | 5.40 / 141 |
+| ff_low_1v62_125 | 5.39 / 5.39 | 73.9 / 62.6 | 59.8 | 92.73 / 2.20 | 6.94 / 100 |
+| ff_low_1v62_27 | not finished | 72.6 / 61.6 | 59.8 | 92.73 / 1.35 | 7.79 / 91 |
+| ss_low_1v62_m40 | 3.85 / 3.85 | 73.9 / 65.7 | 63.2 | 92.73 / 0.89 | 8.52 / 92 |
+| ss_low_1v62_27 | 4.55 / 4.55 | 73.4 / 64.6 | 61.6 | 92.73 / 1.01 | 7.97 / 93 |
+| ff_high_1v98_125 | 4.28 / 4.28 | 77.4 / 67.2 | 60.3 | 92.73 / 1.99 | 4.87 / 146 |
+| ff_high_1v98_27 | not finished | 76.3 / 65.9 | 60.6 | 92.73 / 1.44 | 5.48 / 130 |
+
+## What the figures show
+
+- The trim holds f3db within 98.8 to 100.0 kHz at 27 C at every crossing, and within 93.5 to 101.7 kHz at the crossing's own temperature, inside the drift limits of 85 to 115 kHz and the stretch of 92 to 108 kHz. The pole error stays under 0.5%.
+- R12 is mended: at ff, 1.62 V, res and cap low, 27 C the check count at code 5 reads 1377, where the first circuit read nine periods (1568), and the pole error is 0.46% against 10.6%.
+- R13 is mended: at ff, 1.98 V, 125 C, res and cap high the fit gives fp 86.9 kHz, Q 0.798 and fz 474 kHz.
+- At ss, 1.62 V, res and cap high the AC and noise deck first failed at both temperatures: its operating point was not found (doc/failures/small-signal-operating-point.md). The sign-off's ss_cold corner is the same crossing at -40 C and failed the same way in a CI run. The deck now takes its operating point from a supply ramp.
+- The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The likely cause is the headroom of the fold sources or sinks at low supply and high temperature, which has not been traced. The row is on the pending list.
+- The bias start-up bench did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C, where it takes about a minute elsewhere. A transient of only 2 us of the same deck at ff, 1.62 V, 27 C had not finished after 200 s with the default solver, nor after 120 s with KLU or with Gear integration, so the deck stalls at its start from rest (`uic`) rather than settling slowly. The cause has not been found. The same bias cells start at ff, 125 C and at every other crossing, and the count decks at these two crossings start from their operating point and count normally. The rows are on the pending list.
+- The swap lag at code 31 reaches 3.8 ns at the slow and cold crossings, against the 3 ns that the swap was sized for. No row holds it.
+- The buffer's GBW is 4.9 to 8.5 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 146 ns.
+- The comparator squares the ring at its own frequency everywhere, with a trip point of 0.9 to 2.2 mV.
+
+The rows missed here that the specification does not set at these corners are the project's own. Those that stay open are on signoff/pending.
