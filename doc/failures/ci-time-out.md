@@ -43,3 +43,7 @@ Fixes:
 - In the THD deck the ADC's reset, which falls inside the hold phase, comes from a smooth source. At tt, code 0, on the drawn core, THD was -57.085 dBc against -57.094 dBc with the pulse source, with 8,809 points against 11,083.
 
 Tried and not taken: a largest step of 30 ns, which still leaves a time point in every half period of the clock. At tt it cut a count's points by a third, but mismatch sample 2 read its check frame with a parity error. A likely cause, not confirmed, is the tester's decoder, which takes sdo at falling clock edges found by interpolating between time points 30 ns apart.
+
+## Measured on two cores
+
+`taskset -c 0,1 bash .ci/run` ran on a clean clone of commit 7d753c8 on 2026-12-25, with an empty HOME, while the crossings and reference counts used the other six cores. The sign-off of `kaupass` took 5,852 s, 97.5 minutes, after about 5 minutes of set-up, build, tests and the two cell configurations. Its ngspice decks spent 165.8 run-minutes in all (trim 91.2, THD 31.5, function 29.6, the rest 13.5; `python3 tools/cost_table.py` on its folder). The start-up deck at tt stalled at its start (doc/runs/crossings.md) and was ended by hand after 15 minutes, so the start-up rows at tt gave no value. At ss_cold the AC deck failed, which commit 3d42474 mends. The run was stopped during the planted faults, after 100 minutes, so it has no verdict. Without the stalled deck the two cores would have needed about 85 minutes for the sign-off. With it, signoff's 10-minute time-out is spent twice (the start-up row and its planted fault), which takes the whole run to about 115 minutes, inside CI's 120 and over the 100 aimed at.
