@@ -38,7 +38,7 @@ build/layout/%.gds: cells/$$*/$$*.tcl
 	@test -s $@
 
 # The filter simulates the ota from Magic's extraction with its small and quiet coupling
-# capacitors lumped to vss, which halves the cost of a time point (doc/reduced-extraction.md).
+# capacitors lumped to vss, which cuts the cost of a time point by a third (doc/failures/ci-time-out.md).
 OTA_QUIET := bn bp cn cp vcm code0 code1 code2 code3 code4 codeb0 codeb1 codeb2 codeb3 codeb4 tg0 tg1 tg2 tg3 tg4
 REDUCED := build/layout/ota_reduced.spice
 

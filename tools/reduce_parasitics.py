@@ -13,6 +13,13 @@ def farads(text):
     return float(text)
 
 
+def capacitor(line):
+    fields = line.split()
+    if len(fields) != 4:
+        raise ValueError("capacitor line not understood: %s" % line)
+    return fields[1], fields[2], farads(fields[3])
+
+
 def reduce(lines, quiet, threshold):
     """Keeps every device and the total capacitance of every net. A capacitor to a quiet net
     (a supply, a bias or a static control) goes to vss at its other end, because the quiet
@@ -24,11 +31,7 @@ def reduce(lines, quiet, threshold):
         if not line.startswith("C"):
             body.append(line)
             continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise ValueError("capacitor line not understood: %s" % line)
-        _, first, second, value = fields
-        capacitance = farads(value)
+        first, second, capacitance = capacitor(line)
         still = [net in quiet or net in SUPPLIES for net in (first, second)]
         if any(still) or capacitance < threshold:
             for net in (first, second):
@@ -75,10 +78,10 @@ def loads(lines):
     total = collections.defaultdict(float)
     for line in lines:
         if line.startswith("C"):
-            _, first, second, value = line.split()
+            first, second, capacitance = capacitor(line)
             for net in (first, second):
                 if net not in SUPPLIES:
-                    total[net] += farads(value)
+                    total[net] += capacitance
     return total
 
 
