@@ -13,3 +13,5 @@ Cause: at ff and a supply below about 0.35 V, Newton's iterations do not meet th
 Fix: the deck sets `.options vntol=100u`. Nothing in the circuit changed. On the whole deck the tt run gave I_REF 3.97162 uA after both ramps, buffer 9.96045 uA, comparator 2.00575 uA and an `ota` output of 0.906569 V with 1 uV, and the same to six digits with 100 uV (5336 time points, 162 s). At ff, 1.62 V, 27 C the whole deck now ends in 5345 time points and 162 s with I_REF 4.42909 uA after both ramps. These runs were ngspice on copies of the deck outside signoff, on the tree of 5c6ce37.
 
 Not taken: a smaller first step (`tran 2n 1.05m 0 200n uic`) let the tt deck finish with the default tolerance, but not the ff deck. With a tolerance of 10 uV the ff deck had not ended after more than 5 minutes, when it was stopped.
+
+With the fix the deck ends at every corner. `signoff sim signoff/kaupass.toml startup` on e9825dc gave 3.97 uA at tt after both ramps. The planted fault of tests/faults/startup_open.patch, applied to a copy of e9825dc and run by the same command at the three corners, left 0.00011 uA after the 10 us ramp at tt and 2e-7 uA at ss_cold, so its row fails there. At ff_hot the loop started without the start-up device (5.69 uA), by leakage at 125 C.

@@ -15,7 +15,7 @@ The fast and hot crossing at 27 C is the case of design review R12, and the ff, 
 
     make crossings CROSSING_JOBS=3
 
-The target runs `signoff sim runs/crossings.toml BENCH --corner C` for the benches trim, ota, startup, stability, comparator and buffer at the eight corners of runs/crossings.toml, and leaves one log each in build/crossings/. It ran on commit 8126805 on 2026-12-25, on six cores beside a CI run. Two trim runs (ss_high_1v62_27 and ss_high_1v62_m40) failed there and were run again by the same command after the fix of doc/failures/small-signal-operating-point.md, on commit 5fdb3e3 with the AC deck settling 300 us instead of that commit's 20 us ramp. The committed deck settles 100 us, which gave the same operating point within 1 uV. Three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran.
+The target runs `signoff sim runs/crossings.toml BENCH --corner C` for the benches trim, ota, startup, stability, comparator and buffer at the eight corners of runs/crossings.toml, and leaves one log each in build/crossings/. It ran on commit 8126805 on 2026-12-25, on six cores beside a CI run. Two trim runs (ss_high_1v62_27 and ss_high_1v62_m40) failed there and were run again by the same command after the fix of doc/failures/small-signal-operating-point.md, on commit 5fdb3e3 with the AC deck settling 300 us instead of that commit's 20 us ramp. The committed deck settles 100 us, which gave the same operating point within 1 uV. Three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran. The eight start-up runs were run again on commit e9825dc on 2026-12-25, by `make crossings CROSSING_BENCHES=startup`, after the fix of doc/failures/startup-deck-stall.md; the start-up column gives those runs.
 
 ## Results
 
@@ -52,11 +52,11 @@ Bias start-up, stability, comparator and buffer:
 | ss_high_1v62_m40 | 2.86 / 2.86 | 75.6 / 68.3 | 64.5 | 92.73 / 0.89 | 5.75 / 136 |
 | ss_high_1v62_27 | 3.40 / 3.40 | 75.6 / 67.6 | 62.9 | 92.72 / 1.02 | 5.40 / 141 |
 | ff_low_1v62_125 | 5.39 / 5.39 | 73.9 / 62.6 | 59.8 | 92.73 / 2.20 | 6.94 / 100 |
-| ff_low_1v62_27 | not finished | 72.6 / 61.6 | 59.8 | 92.73 / 1.35 | 7.79 / 91 |
+| ff_low_1v62_27 | 4.43 / 4.43 | 72.6 / 61.6 | 59.8 | 92.73 / 1.35 | 7.79 / 91 |
 | ss_low_1v62_m40 | 3.85 / 3.85 | 73.9 / 65.7 | 63.2 | 92.73 / 0.89 | 8.52 / 92 |
 | ss_low_1v62_27 | 4.55 / 4.55 | 73.4 / 64.6 | 61.6 | 92.73 / 1.01 | 7.97 / 93 |
 | ff_high_1v98_125 | 4.28 / 4.28 | 77.4 / 67.2 | 60.3 | 92.73 / 1.99 | 4.87 / 146 |
-| ff_high_1v98_27 | not finished | 76.3 / 65.9 | 60.6 | 92.73 / 1.44 | 5.48 / 130 |
+| ff_high_1v98_27 | 3.55 / 3.55 | 76.3 / 65.9 | 60.6 | 92.73 / 1.44 | 5.48 / 130 |
 
 ## What the figures show
 
@@ -65,7 +65,7 @@ Bias start-up, stability, comparator and buffer:
 - R13 is mended: at ff, 1.98 V, 125 C, res and cap high the fit gives fp 86.9 kHz, Q 0.798 and fz 474 kHz.
 - At ss, 1.62 V, res and cap high the AC and noise deck first failed at both temperatures: its operating point was not found (doc/failures/small-signal-operating-point.md). The sign-off's ss_cold corner is the same crossing at -40 C and failed the same way in a CI run. The deck now takes its operating point from a supply ramp.
 - The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The likely cause is the headroom of the fold sources or sinks at low supply and high temperature, which has not been traced. The row is on the pending list.
-- The bias start-up bench did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C, where it takes about a minute elsewhere. A transient of only 2 us of the same deck at ff, 1.62 V, 27 C had not finished after 200 s with the default solver, nor after 120 s with KLU or with Gear integration, so the deck stalls at its start from rest (`uic`) rather than settling slowly. The cause has not been found. The same bias cells start at ff, 125 C and at every other crossing, and the count decks at these two crossings start from their operating point and count normally. The rows are on the pending list.
+- The bias start-up bench first did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C. Its steps fell to tens of picoseconds while a supply was below about 0.35 V, cut by Newton's 1 uV node tolerance (doc/failures/startup-deck-stall.md). With the deck's tolerance at 100 uV the start-up runs at all eight crossings were run again, and the beta-multiplier starts at each of them.
 - The swap lag at code 31 reaches 3.8 ns at the slow and cold crossings, against the 3 ns that the swap was sized for. No row holds it.
 - The buffer's GBW is 4.9 to 8.5 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 146 ns.
 - The comparator squares the ring at its own frequency everywhere, with a trip point of 0.9 to 2.2 mV.
