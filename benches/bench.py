@@ -208,8 +208,12 @@ class Stimulus:
         return lines
 
 
-def adc_load(vdd, track_only=True, period=1e-6, power_up=True):
-    """Sampling network on both outputs, tracking, or sampling at 1 MS/s."""
+def adc_load(vdd, track_only=True, period=1e-6, power_up=True, first_sample=0.0):
+    """Sampling network on both outputs, tracking, or sampling at 1 MS/s from first_sample on.
+
+    Before first_sample a sampling ADC is idle: its input switches are open and its capacitors
+    float, as before an MCU starts its conversions.
+    """
     vmid = "Vmid vmid 0 %s" % rail(vdd / 2, power_up).spice()
     if track_only:
         phases = ["Vphi phi 0 %s" % rail(vdd, power_up).spice(), "Vphib phib 0 0", "Vreset reset 0 0"]
@@ -217,9 +221,10 @@ def adc_load(vdd, track_only=True, period=1e-6, power_up=True):
         # 500 ns tracking, 10 ns gaps either side of the reset
         half = period / 2
         phases = [
-            "Vphi phi 0 pulse(0 %g 0 %g %g %g %g)" % (vdd, EDGE, EDGE, half - EDGE, period),
-            "Vphib phib 0 pulse(%g 0 0 %g %g %g %g)" % (vdd, EDGE, EDGE, half - EDGE, period),
-            "Vreset reset 0 pulse(0 %g %g %g %g %g %g)" % (vdd, half + 10e-9, EDGE, EDGE, half - 20e-9 - EDGE, period),
+            "Vphi phi 0 pulse(0 %g %g %g %g %g %g)" % (vdd, first_sample, EDGE, EDGE, half - EDGE, period),
+            "Vphib phib 0 pulse(%g 0 %g %g %g %g %g)" % (vdd, first_sample, EDGE, EDGE, half - EDGE, period),
+            "Vreset reset 0 pulse(0 %g %g %g %g %g %g)" % (vdd, first_sample + half + 10e-9, EDGE, EDGE,
+                                                         half - 20e-9 - EDGE, period),
         ]
     return [vmid] + phases + [
         "xadcp outp topp phi phib reset vmid vdd vss adc_side",

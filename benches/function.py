@@ -16,6 +16,11 @@ HIGH_HZ = 500e3
 TONE_VOLTS = 0.1  # differential peak of each tone at the source
 SETTLE = bench.POWER_UP
 PERIODS = 1  # of the 10 kHz tone, 50 of the 500 kHz tone
+# The ADC starts converting ten of its periods before the record, once the filter has settled
+# from power-up; the output's kick at the first track equals the later ones. At tt, sampling
+# through the whole settling took 21,962 time points (CI run of 4b65771) against 14,247, with
+# the same gain and rejection within 0.001 dB and 0.004 dB.
+ADC_LEAD = 10e-6
 
 
 def two_tones(corner, code):
@@ -25,7 +30,8 @@ def two_tones(corner, code):
     signal = ("(time > %g ? %g*(sin(%g*(time-%g)) + sin(%g*(time-%g))) : 0)"
               % (bench.RESET_RELEASE, TONE_VOLTS, 2 * np.pi * LOW_HZ, bench.RESET_RELEASE,
                  2 * np.pi * HIGH_HZ, bench.RESET_RELEASE))
-    lines = stimulus.sources(signal) + bench.adc_load(corner.vdd, track_only=False) + [
+    lines = stimulus.sources(signal) + bench.adc_load(corner.vdd, track_only=False,
+                                                      first_sample=begin - ADC_LEAD) + [
         ".save v(outp) v(outn) v(inp) v(inn)",
         ".control",
         "set num_threads=1",
