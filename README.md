@@ -126,9 +126,9 @@ Neither run reached its verdict, so neither is a measured CI time. Without the s
 
 - The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 asks for the devices beside their pair. A rework that met both in part stopped the filter's runs for a cause not yet found (doc/failures/ota-layout-rework-runs.md).
 - With the core drawn, ngspice finds the filter's operating point at ss, 1.62 V and for some mismatch draws only by a pseudo-transient (`optran`), which the AC and noise deck now uses (doc/failures/small-signal-operating-point.md). The THD deck still starts from a plain `op`, and signoff noted that one of its operating points converged only by ngspice's transient fallback.
-- The bias start-up deck stalls at its start at 27 C at tt and at the fast crossings, so the start-up rows have no figure at tt, and a whole CI run spends signoff's time-out twice on it. Its cause is not found.
+- The bias start-up deck needs Newton's node tolerance at 100 uV: with the default 1 uV its steps fell to tens of picoseconds while a supply was below about 0.35 V and it stalled at tt and at the fast crossings. Why the nfet model's internal body nodes in the `ota` tails do not meet 1 uV there was not traced (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
 - The whole chain's passband gain is -1.32 dB at ss_cold (code 28), against -0.31 dB at tt; the specification judges it at tt only.
-- At the crossings, the `ota` DC gain falls to 52.4 dB at ff, 1.62 V, 125 C (row 60 dB), and the bias start-up deck stalls at its start at both fast crossings at 27 C (doc/runs/crossings.md). Both are on the pending list.
+- At the crossings, the `ota` DC gain falls to 52.4 dB at ff, 1.62 V, 125 C (row 60 dB, doc/runs/crossings.md), where the folded cascode runs out of headroom. Rebalancing its biases reached 58.5 dB at best (doc/failures/ota-gain-low-supply-hot.md). It is on the pending list.
 - THD at ss_cold, code 0, is -47.6 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. The `ota` HD3 at ss_cold sits at -47.6 dBc against -47 dBc.
 - The swap lags by 3.8 ns at ss_cold and the slow crossings at code 31, against the 3 ns it was sized for. No row holds it.
 - The comparator's total threshold is about 4.2 mV at 3 sigma against the 3 mV of the plan. The degenerated DDA pairs of the buffer nearly double its output noise (41 uVrms against 22.6) and hold its GBW at 4.9 to 8.5 MHz over the crossings, against the plan's 10 MHz.

@@ -64,7 +64,7 @@ Bias start-up, stability, comparator and buffer:
 - R12 is mended: at ff, 1.62 V, res and cap low, 27 C the check count at code 5 reads 1377, where the first circuit read nine periods (1568), and the pole error is 0.46% against 10.6%.
 - R13 is mended: at ff, 1.98 V, 125 C, res and cap high the fit gives fp 86.9 kHz, Q 0.798 and fz 474 kHz.
 - At ss, 1.62 V, res and cap high the AC and noise deck first failed at both temperatures: its operating point was not found (doc/failures/small-signal-operating-point.md). The sign-off's ss_cold corner is the same crossing at -40 C and failed the same way in a CI run. The deck now takes its operating point from a supply ramp.
-- The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The likely cause is the headroom of the fold sources or sinks at low supply and high temperature, which has not been traced. The row is on the pending list.
+- The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The cause is the folded cascode's headroom at 1.62 V and 125 C: the PMOS cascode has 48 mV above its saturation voltage and the sink stack 60 mV. Rebalancing the cascode biases reached 58.5 dB at best (doc/failures/ota-gain-low-supply-hot.md). The row is on the pending list.
 - The bias start-up bench first did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C. Its steps fell to tens of picoseconds while a supply was below about 0.35 V, cut by Newton's 1 uV node tolerance (doc/failures/startup-deck-stall.md). With the deck's tolerance at 100 uV the start-up runs at all eight crossings were run again, and the beta-multiplier starts at each of them.
 - The swap lag at code 31 reaches 3.8 ns at the slow and cold crossings, against the 3 ns that the swap was sized for. No row holds it.
 - The buffer's GBW is 4.9 to 8.5 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 146 ns.
