@@ -4,8 +4,8 @@ import os
 import numpy as np
 import pytest
 
-from kaupass.measure import (MeasureError, attenuation, f3db, fit_biquad, noise_rms, oscillation,
-                             thd, tone)
+from kaupass.measure import (MeasureError, _biquad, _biquad_derivatives, attenuation, f3db, fit_biquad, noise_rms,
+                             oscillation, thd, tone)
 from signals import lowpass, lowpass_notch
 
 with open(os.path.join(os.path.dirname(__file__), "cases", "measure.json")) as handle:
@@ -441,3 +441,17 @@ def test_oscillation_rejects(change, match):
         arguments = {"time": [], "v": []}
     with pytest.raises(MeasureError, match=match):
         oscillation(**arguments)
+
+
+def test_fit_biquad_derivatives():
+    # The fit's exact derivatives against central differences of the form itself, one parameter
+    # at a time; a wrong sign or a factor of 2 in any column is far outside the tolerance
+    case = FITS["derivatives"]
+    parameters = np.array(case["parameters"])
+    s = 1j * np.array(case["frequencies"])
+    exact = _biquad_derivatives(parameters, s)
+    for column in range(parameters.size):
+        step = np.zeros(parameters.size)
+        step[column] = 1e-6
+        differenced = (_biquad(parameters + step, s) - _biquad(parameters - step, s)) / 2e-6
+        assert exact[:, column] == pytest.approx(differenced, rel=case["relative_tolerance"])
