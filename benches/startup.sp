@@ -46,7 +46,7 @@ xprobe probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=12.44
 vss vss 0 0
 
 * Newton's node tolerance is 100 uV here, not the default 1 uV. With 1 uV, while a supply is
-* below about 0.35 V at ff, a third of the time points were rejected and the steps fell to tens
+* below about 0.35 V at ff, a quarter of the time points were rejected and the steps fell to tens
 * of ps; the values of the nfet model's internal body nodes in the ota tail devices alternated
 * from one point to the next. The 1 ms ramp did not end within 30 minutes. With 100 uV the tt
 * run gives the same currents to six digits as with 1 uV (doc/failures/startup-deck-stall.md).
