@@ -51,19 +51,40 @@ def figures(folder):
     return found
 
 
+def netlist(folder):
+    """Whether the run simulated ota and capbank extracted: an extracted cell carries capacitor
+    lines from Magic, which the xschem netlists of these two cells have none of."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.exists(path):
+        return "no netlist"
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    kinds = []
+    for cell in ("ota", "capbank"):
+        body = re.search(r"^\.subckt %s .*?^\.ends" % cell, text, re.M | re.S | re.I)
+        if body is None:
+            continue
+        extracted = any(line[:1] in "Cc" for line in body.group(0).splitlines())
+        kinds.append("%s %s" % (cell, "extracted" if extracted else "schematic"))
+    return ", ".join(kinds) if kinds else "neither cell"
+
+
 def main(root):
     spec = os.path.join(root, "spec")
     if not os.path.isdir(spec):
         raise SystemExit("no spec folder in %s" % root)
-    print("| row | limit | %s |" % " | ".join(CORNERS))
-    print("|---|---|%s" % ("---|" * len(CORNERS)))
+    print("| row | limit | %s | simulated with |" % " | ".join(CORNERS))
+    print("|---|---|%s---|" % ("---|" * len(CORNERS)))
     for label, limit, bench, figure, pattern, form in ROWS:
-        cells = []
+        cells, kinds = [], set()
         for corner in CORNERS:
             folder = os.path.join(spec, bench, pattern.format(corner=corner))
             value = figures(folder).get(figure) if os.path.isdir(folder) else None
             cells.append(form % value if value is not None else "no figure")
-        print("| %s | %s | %s |" % (label, limit, " | ".join(cells)))
+            if value is not None:
+                kinds.add(netlist(folder))
+        kind = kinds.pop() if len(kinds) == 1 else "; ".join(sorted(kinds)) or "no run"
+        print("| %s | %s | %s | %s |" % (label, limit, " | ".join(cells), kind))
 
 
 if __name__ == "__main__":
