@@ -47,3 +47,13 @@ Tried and not taken: a largest step of 30 ns, which still leaves a time point in
 ## Measured on two cores
 
 `taskset -c 0,1 bash .ci/run` ran on a clean clone of commit 7d753c8 on 2026-12-25, with an empty HOME, while the crossings and reference counts used the other six cores. The sign-off of `kaupass` took 5,852 s, 97.5 minutes, after about 5 minutes of set-up, build, tests and the two cell configurations. Its ngspice decks spent 165.8 run-minutes in all (trim 91.2, THD 31.5, function 29.6, the rest 13.5; `python3 tools/cost_table.py` on its folder). The start-up deck at tt stalled at its start (doc/runs/crossings.md) and was ended by hand after 15 minutes, so the start-up rows at tt gave no value. At ss_cold the AC deck failed, which commit 3d42474 mends. The run was stopped during the planted faults, after 100 minutes, so it has no verdict. Without the stalled deck the two cores would have needed about 85 minutes for the sign-off. With it, signoff's 10-minute time-out is spent twice (the start-up row and its planted fault), which takes the whole run to about 115 minutes, inside CI's 120 and over the 100 aimed at.
+
+## Fourth round: a green run
+
+The project's CI on 5c6ce37 failed after 4,602 s: the start-up deck ran into its time-out in the spec check and again under its planted fault, whose row then failed without the fault too. The deck had stalled below 0.35 V of supply on Newton's 1 uV node tolerance; it now sets 100 uV (doc/failures/startup-deck-stall.md) and takes about 2 minutes a corner.
+
+- A clean clone of 4b65771 then ran `.ci/run` to SIGNOFF OPEN with exit code 0 in 30 min 34 s on 8 cores, 1,507 s of it the filter's spec check. The three function runs were the last to start, because signoff started the runs in the order of the specification's rows (read from the times of the run folders), and each took about 9 minutes, 5 of them in the two-tone transient.
+- The function bench's ADC load sampled at 1 MS/s through the whole settling from power-up, which cost a third of the two-tone transient's time points. The ADC now starts sampling 10 us before the record, as an MCU starts its conversions once the filter has settled. At tt the transient took 14,247 points against 21,962, with the gain and the rejection within 0.001 dB and 0.004 dB (`signoff sim signoff/kaupass.toml function --corner tt`).
+- The tests took 90 s, 80 of them in four cases of the biquad fit that exhaust every start. The fit now uses exact derivatives and Levenberg-Marquardt: the tests take 29 s, and on the 15 trim runs of the 4b65771 run the fitted pole and zero are the same within 1 mHz.
+
+A clean clone of 0580f15 then ran `.ci/run` in 20 min 10 s on 8 cores (spec check 985 s, planted faults 162 s). Its decks took 115.5 run-minutes against the 169.8 of the 4b65771 run; the trim and THD decks had the same time points and iterations in both and ran 47% slower in the first, so much of that difference is the machine's speed on the day, not the change.
