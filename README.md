@@ -113,7 +113,7 @@ The decks of that run spent the following, from the `rusage` of each deck (`pyth
 | 8 cores | 4b65771 | 30 min 34 s | 1,507 s | SIGNOFF OPEN, exit 0 |
 | 2 cores (`taskset -c 0,1`) | 0048d54 | TWO_CORE_TIME | TWO_CORE_SPEC | TWO_CORE_VERDICT |
 
-The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7): the speed of this machine varies between runs by that much, for causes outside the project. Between the two commits the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
+The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between the two commits the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
 
 ## Runs outside CI
 
@@ -126,7 +126,7 @@ The run on 4b65771 had the same trim and THD decks, with the same time points an
 ## Known weaknesses
 
 - The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 asks for the devices beside their pair. A rework that met both in part stopped the filter's runs for a cause not yet found (doc/failures/ota-layout-rework-runs.md).
-- With the core drawn, ngspice finds the filter's operating point at ss, 1.62 V and for some mismatch draws only by a pseudo-transient (`optran`), which the AC and noise deck now uses (doc/failures/small-signal-operating-point.md). The THD deck still starts from a plain `op`, and signoff noted that one of its operating points converged only by ngspice's transient fallback.
+- With the core drawn, ngspice finds the filter's operating point at ss, 1.62 V and for some mismatch draws only by a pseudo-transient (`optran`), which the AC and noise deck now uses (doc/failures/small-signal-operating-point.md). The THD deck still starts from a plain `op`, and signoff noted that its operating points at tt, mismatch sample 6, both codes, converged only by ngspice's transient fallback (CI run on 0580f15); their THD of -48.4 and -49.4 dBc lies among the other samples'.
 - The bias start-up deck needs Newton's node tolerance at 100 uV: with the default 1 uV its steps fell to tens of picoseconds while a supply was below about 0.35 V and it stalled at tt and at the fast crossings. Why the nfet model's internal body nodes in the `ota` tails do not meet 1 uV there was not traced (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
 - The whole chain's passband gain is -1.32 dB at ss_cold (code 28), against -0.31 dB at tt; the specification judges it at tt only.
 - At the crossings, the `ota` DC gain falls to 52.4 dB at ff, 1.62 V, 125 C (row 60 dB, doc/runs/crossings.md), where the folded cascode runs out of headroom. Rebalancing its biases reached 58.5 dB at best (doc/failures/ota-gain-low-supply-hot.md). It is on the pending list.

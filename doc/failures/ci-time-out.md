@@ -56,4 +56,4 @@ The project's CI on 5c6ce37 failed after 4,602 s: the start-up deck ran into its
 - The function bench's ADC load sampled at 1 MS/s through the whole settling from power-up, which cost a third of the two-tone transient's time points. The ADC now starts sampling 10 us before the record, as an MCU starts its conversions once the filter has settled. At tt the transient took 14,247 points against 21,962, with the gain and the rejection within 0.001 dB and 0.004 dB (`signoff sim signoff/kaupass.toml function --corner tt`).
 - The tests took 90 s, 80 of them in four cases of the biquad fit that exhaust every start. The fit now uses exact derivatives and Levenberg-Marquardt: the tests take 29 s, and on the 15 trim runs of the 4b65771 run the fitted pole and zero are the same within 1 mHz.
 
-A clean clone of 0580f15 then ran `.ci/run` in 20 min 10 s on 8 cores (spec check 985 s, planted faults 162 s). Its decks took 115.5 run-minutes against the 169.8 of the 4b65771 run; the trim and THD decks had the same time points and iterations in both and ran 47% slower in the first, so much of that difference is the machine's speed on the day, not the change.
+A clean clone of 0580f15 then ran `.ci/run` in 20 min 10 s on 8 cores (spec check 985 s, planted faults 162 s). Its decks took 115.5 run-minutes against the 169.8 of the 4b65771 run; the trim and THD decks had the same time points and iterations in both and ran 47% slower in the first, for a cause not traced, so most of that difference is not the change's.
