@@ -4,8 +4,8 @@ The start-up deck (two bias cells, each loaded by four `ota` cells, supplies ram
 
 What was measured, on copies of the deck at ff, 1.62 V, res and cap low, 27 C, with the extracted `ota`:
 
-- One bias cell alone ramped to 5 us in 44 time points. One bias cell with one `ota` took 2890 time points, 713 of them rejected, and 77,000 Newton iterations for the same 5 us. Almost all of them fell in the first 2 us, while the supply was below about 0.35 V, with steps of 5 to 70 ps. Above that the step was the deck's largest, 200 ns. With four `ota` cells the 5 us did not end within 120 s.
-- The main nodes (vdd, bn, vcm, the outputs) rose smoothly. The values that alternated from one time point to the next at nearly every point, by some 10 nV, were the internal body nodes of the kit's nfet model (`rbodymod = 1`) in the `ota` tail and test-slice devices, whose gates are on bn, and in two bias-cell devices.
+- One bias cell alone ramped to 5 us in 44 time points. One bias cell with one `ota` took 2890 time points, 713 of them rejected, and 77,000 Newton iterations for the same 5 us. Almost all of them fell in the first 2 us, while the supply was below about 0.35 V, with steps of 4 to 70 ps. Above that the step was the deck's largest, 200 ns. With four `ota` cells the 5 us did not end within 120 s.
+- The main nodes (vdd, bn, vcm, the outputs) rose smoothly. The values that alternated from one time point to the next at nearly every point, by up to some 20 nV, were the internal body nodes of the kit's nfet model (`rbodymod = 1`) in the `ota` tail and test-slice devices, whose gates are on bn, and in two bias-cell devices.
 - On the 5 us deck with one `ota`, the time points fell from 2890 to 2181 with gmin 1e-9, to 2502 with Gear integration, to 2374 with abstol 1e-10, and not at all with trtol 20, itl4 100, chgtol 1e-12 or a 1 Gohm shunt on every node. They fell to 647 with a node tolerance (vntol) of 10 uV and to 65 with 100 uV. The steps are therefore cut by Newton's voltage test on nodes that move by microvolts, not by the truncation error.
 
 Cause: at ff and a supply below about 0.35 V, Newton's iterations do not meet the default node tolerance of 1 uV on those internal nodes within the iteration limit, so most steps are rejected and cut. The slow ramp spends 200 us below 0.35 V, which at tens of picoseconds a step cannot end in CI's time. Why these nodes do not meet 1 uV was not traced further.
