@@ -109,6 +109,7 @@ crossings: setup netlists layouts logic
 	        > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
 	@grep -h "^row" build/crossings/*.log
 
-# R16: the fit counts of the trim bench against a run stepped at most 2 ns inside the windows
+# R16: the fit counts of the trim bench against a run stepped at most 2 ns inside the windows;
+# REFERENCE_CORNER=NAME runs one corner of the same configuration alone
 reference-counts: setup netlists layouts logic
-	signoff run runs/reference_count.toml
+	$(if $(REFERENCE_CORNER),signoff sim runs/reference_count.toml reference_count --corner $(REFERENCE_CORNER),signoff run runs/reference_count.toml)
