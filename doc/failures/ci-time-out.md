@@ -57,3 +57,5 @@ The project's CI on 5c6ce37 failed after 4,602 s: the start-up deck ran into its
 - The tests took 90 s, 80 of them in four cases of the biquad fit that exhaust every start. The fit now uses exact derivatives and Levenberg-Marquardt: the tests take 29 s, and on the 15 trim runs of the 4b65771 run the fitted pole and zero are the same within 1 mHz.
 
 A clean clone of 0580f15 then ran `.ci/run` in 20 min 10 s on 8 cores (spec check 985 s, planted faults 162 s). Its decks took 115.5 run-minutes against the 169.8 of the 4b65771 run; the trim and THD decks had the same time points and iterations in both and ran 47% slower in the first, for a cause not traced, so most of that difference is not the change's.
+
+On two cores (`taskset -c 0,1 bash .ci/run`, a clean clone of 0048d54, which differs from 0580f15 in a comment only, empty HOME, one other ngspice run on a third core) the whole run took 60 min 56 s: the filter's spec check 3,229 s and the planted faults 360 s, with 106.4 run-minutes of decks and the same figures as the 8-core run. It ended in SIGNOFF OPEN with exit code 0.
