@@ -139,22 +139,25 @@ FIT_Q_STARTS = (0.5, 1.0, 2.0, 4.0)
 FIT_FP_STARTS = (0.5, 0.71, 1.0, 1.41, 2.0)  # times the frequency read off the phase
 
 
-def _biquad(parameters, s):
+def _biquad_parts(parameters, s):
+    """N = s^2 + b1 s + e^log_b0, D = s^2 + e^log_a1 s + e^log_a0 and P = 1 + root_tau^2 s."""
     k, b1, log_b0, log_a1, log_a0, root_tau = parameters
-    numerator = s**2 + b1 * s + np.exp(log_b0)
-    denominator = (s**2 + np.exp(log_a1) * s + np.exp(log_a0)) * (1 + root_tau**2 * s)
-    return k * numerator / denominator
+    return (s**2 + b1 * s + np.exp(log_b0), s**2 + np.exp(log_a1) * s + np.exp(log_a0),
+            1 + root_tau**2 * s)
+
+
+def _biquad(parameters, s):
+    numerator, pole, extra = _biquad_parts(parameters, s)
+    return parameters[0] * numerator / (pole * extra)
 
 
 def _biquad_derivatives(parameters, s):
-    """Derivatives of H = k N / (D P) in each parameter, one column each, where N = s^2 + b1 s + e^log_b0,
-    D = s^2 + e^log_a1 s + e^log_a0 and P = 1 + root_tau^2 s."""
+    """Derivatives of H = k N / (D P) in each parameter, one column each (N, D, P of _biquad_parts)."""
     k, b1, log_b0, log_a1, log_a0, root_tau = parameters
-    pole = s**2 + np.exp(log_a1) * s + np.exp(log_a0)
-    extra = 1 + root_tau**2 * s
-    response = _biquad(parameters, s)
+    numerator, pole, extra = _biquad_parts(parameters, s)
+    response = k * numerator / (pole * extra)
     return np.stack([
-        (s**2 + b1 * s + np.exp(log_b0)) / (pole * extra),
+        numerator / (pole * extra),
         k * s / (pole * extra),
         k * np.exp(log_b0) / (pole * extra),
         -response * np.exp(log_a1) * s / pole,
