@@ -7,10 +7,10 @@ NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics layouts pictures logic setup test signoff clean
+.PHONY: all netlists schematics layouts pictures logic model setup test signoff clean
 .SECONDEXPANSION:
 
-all: netlists layouts logic
+all: netlists layouts logic model
 
 schematics: $(SCHEMATICS)
 
@@ -69,6 +69,20 @@ build/logic/osc_counter_reset_tb: tb/osc_counter_reset_tb.sv rtl/osc_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# MODEL
+model: build/model/ota.osdi
+
+build/model/%.osdi: cells/$$*/$$*.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# FLOW
+# The counter through the kit's stock OpenROAD flow, from the start each time (flow/run.sh); output in build/flow
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
 # SETUP AND CHECKS
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
@@ -86,7 +100,7 @@ clean:
 	rm -rf build
 
 # RUNS OUTSIDE CI
-.PHONY: mode-change crossings reference-counts
+.PHONY: mode-change crossings reference-counts model-sweeps
 MODE_CORNERS := tt ss_cold ff_hot
 
 mode-change: netlists layouts logic
@@ -113,3 +127,19 @@ crossings: setup netlists layouts logic
 # REFERENCE_CORNER=NAME runs one corner of the same configuration alone
 reference-counts: setup netlists layouts logic
 	$(if $(REFERENCE_CORNER),signoff sim runs/reference_count.toml reference_count --corner $(REFERENCE_CORNER),signoff run runs/reference_count.toml)
+
+# The model's long records at the three corners, the transistor THD check at 300 mVpp, code 0, and
+# the datasheet's transistor curves at tt; the tables land in doc/runs/model
+MODEL_CORNERS := tt ss_cold ff_hot
+SWEEP_JOBS ?= 4
+SWEEP_RUNS := $(foreach corner,$(MODEL_CORNERS),thd:$(corner)) response:tt \
+    $(foreach corner,$(MODEL_CORNERS),model_drift:$(corner) model_thd:$(corner) model_stopband:$(corner))
+
+model-sweeps: setup netlists layouts logic model
+	@rm -rf build/model-sweeps && mkdir -p build/model-sweeps
+	{ git rev-parse --short HEAD; git status --short; } > build/model-sweeps/tree.txt
+	for run in $(SWEEP_RUNS); do echo $$run; done | tr : ' ' | \
+	    xargs -P $(SWEEP_JOBS) -n 2 sh -c 'extra=; [ $$0 = thd ] && extra="--at code=0 --at tone=0.15"; \
+	        signoff sim runs/model_sweeps.toml $$0 --corner $$1 -D part=$$0-$$1 $$extra --out build/model-sweeps/$$0-$$1 \
+	        > build/model-sweeps/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
+	$(PYTHON) tools/collect_records.py build/model-sweeps doc/runs/model

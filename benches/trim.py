@@ -19,7 +19,7 @@ OFFSET = 1.0
 FIT_BAND = 1e6  # above it the feed-in floor and the buffer poles leave the biquad form
 
 
-def small_signal(corner, code):
+def small_signal(corner, code, noise=True):
     lines = [
         "Vdd vdd 0 %g" % corner.vdd,
         "Vss vss 0 0",
@@ -47,16 +47,17 @@ def small_signal(corner, code):
         'echo "op_supply_ua = $&supply_ua" > op.txt',
         "ac dec 40 100 2meg",
         "wrdata ac.txt v(outp)-v(outn)",
-        "noise v(outp,outn) Vsp dec 20 50 400k",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        "rusage all",
-    ] + bench.draw_lines("small_signal") + [".endc"]
+    ]
+    if noise:
+        lines += ["noise v(outp,outn) Vsp dec 20 50 400k", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
+    lines += ["rusage all"] + bench.draw_lines("small_signal") + [".endc"]
     bench.run(corner, bench.deck(corner, "small_signal", lines, counter=False))
     ac = np.loadtxt(os.path.join(corner.folder, "ac.txt"))
-    noise = np.loadtxt(os.path.join(corner.folder, "noise.txt"))
     response = ac[:, 1] + 1j * ac[:, 2]
-    return ac[:, 0], response, noise[:, 0], noise[:, 1]
+    if not noise:
+        return ac[:, 0], response, None, None
+    spectrum = np.loadtxt(os.path.join(corner.folder, "noise.txt"))
+    return ac[:, 0], response, spectrum[:, 0], spectrum[:, 1]
 
 
 def ring_amplitudes(wave, start, end, vdd):
