@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# The counter through the kit's stock OpenROAD flow. The figures are the routed design's violations (DRC,
-# antenna, and slew, capacitance and fanout at both corners) and its worst setup slack at the slow corner
-# and hold slack at the fast corner, each corner timed alone with 5% derates.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} KAUPASS_ROOT=$PWD

@@ -201,15 +201,21 @@ def model_count(corner, fit, code, name="model_count"):
     ])
     bench.run(corner, model_deck(corner, name, fit, code, lines, test_mode=True))
     wave = np.loadtxt(os.path.join(corner.folder, name + ".txt"))
-    ring = measure.oscillation(wave[:, 0], wave[:, 1], 0.0, kick_end)
-    edges = ring.crossings
+    edges = measure.oscillation(wave[:, 0], wave[:, 1], 0.0, kick_end).crossings
     if edges.size < frame.LAST_EDGE:
         raise bench.BenchError("the model rings %d times at code %d, the count needs %d"
                                % (edges.size, code, frame.LAST_EDGE))
+    return clock_count(edges)
 
-    # clock edges on CLOCK_START plus whole periods, as the tester's
+
+def clock_count(edges):
+    """Tester clock rising edges after the second ring edge, up to and with the tenth. The clock
+    rises on CLOCK_START plus whole periods, as the tester's."""
     period = 1 / bench.CLOCK_HZ
-    first, last = (np.floor((edges[[1, frame.LAST_EDGE - 1]] - bench.CLOCK_START) / period))
+    # A ring edge less than 1e-6 of a period before a clock edge counts as on it, so that rounding
+    # never moves an edge that falls on the clock grid.
+    clocks = (np.asarray(edges)[[1, frame.LAST_EDGE - 1]] - bench.CLOCK_START) / period
+    first, last = np.floor(clocks + 1e-6)
     return int(last - first)
 
 

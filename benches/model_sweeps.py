@@ -15,7 +15,7 @@ import model
 import trim as transistor
 from kaupass import measure, tester
 
-TEMPS = list(range(-40, 130, 5))
+TEMPS = sorted(set(range(-40, 130, 5)) | {27})  # 5 C steps and the trim temperature
 CODES = list(tester.CODES)
 AMPLITUDES_MVPP = [50, 100, 150, 200, 250, 300, 350, 400]  # differential, at node B
 TONE_HZ = 10e3

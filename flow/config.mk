@@ -1,4 +1,3 @@
-# The counter through the stock sky130hd flow of OpenROAD-flow-scripts; flow/run.sh runs it.
 export PDK_ROOT ?= /opt/pdk
 export KAUPASS_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 

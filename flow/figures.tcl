@@ -1,5 +1,4 @@
-# Figures of the routed counter at one corner (KAUPASS_CORNER slow or fast), with 5% derates:
-# worst setup or hold slack, slew, capacitance and fanout violations; at slow also DRC and antenna violations.
+# Each corner is timed alone, so that one corner's clock latency never mixes into the other's.
 set root $::env(KAUPASS_ROOT)
 set results $root/build/flow/results/sky130hd/osc_counter/base
 set corner $::env(KAUPASS_CORNER)

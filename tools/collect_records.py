@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-FIGURES = re.compile(r"^(\w+) (\w+): (.+)$")
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (.+)$")
 
 
 def main(runs, records):
@@ -21,13 +21,13 @@ def main(runs, records):
         run = os.path.basename(log)[:-4]
         with open(log) as handle:
             lines = [FIGURES.match(line.strip()) for line in handle]
-        printed = [match for match in lines if match and "=" in match.group(3)]
+        printed = [match for match in lines if match and "=" in match.group(4)]
         if len(printed) != 1:
             raise SystemExit("%s: %d figure lines, expected one" % (log, len(printed)))
-        bench, corner, values = printed[0].groups()
+        bench, corner, at, values = printed[0].groups()
         for pair in values.split(", "):
             name, value = pair.split("=")
-            figures.append((bench, corner, name, value))
+            figures.append((bench, corner, at.strip(), name, value))
 
         for table in sorted(glob.glob(os.path.join(runs, run, "spec", bench, corner, "*.csv"))):
             folder = os.path.join(records, corner)
@@ -40,7 +40,7 @@ def main(runs, records):
     with open(os.path.join(records, "figures.csv"), "w", newline="") as handle:
         handle.write(note)
         writer = csv.writer(handle)
-        writer.writerow(("bench", "corner", "figure", "value"))
+        writer.writerow(("bench", "corner", "at", "figure", "value"))
         writer.writerows(figures)
 
 

@@ -33,6 +33,10 @@ ROWS = [
     ("ota DC gain (dB)", "at least 60", "ota", "gain_db", "{corner}", "%.1f"),
     ("ota excess phase at 92.7 kHz (deg)", "-0.15 to 0.15", "ota", "excess_phase_deg", "{corner}", "%.3f"),
     ("ota Gm against (30 + code) (%)", "at most 1", "ota", "gm_code_err_pct", "{corner}", "%.2f"),
+    ("model's trimmed code", "", "model", "code", "{corner}", "%d"),
+    ("model filter f3db at that code (kHz)", "", "model", "f3db_khz", "{corner}", "%.2f"),
+    ("transistor filter f3db at that code (kHz)", "", "model", "f3db_transistor_khz", "{corner}", "%.2f"),
+    ("model f3db error (%)", "at most 3", "model", "f3db_error_pct", "{corner}", "%.2f"),
 ]
 
 

@@ -134,6 +134,30 @@ The block bench `benches/ota.sp` was run by `signoff sim signoff/kaupass.toml ot
 
 The source nets carry 27 to 59 fF of wiring, the fold nets 29 and 31 fF, the main gate nets 49 and 56 fF and the input nets 40 and 42 fF. The lead of the source nets and the lag of the fold nets partly cancel in the excess phase.
 
+## Model
+
+`ota.va` is a Verilog-A model of the cell for the model filter and its long records, compiled by OpenVAF (`make model` writes build/model/ota.osdi). It holds the code law, the test slice, the output admittance, one pole and a cubic term, and uses continuous-time constructs only.
+
+    i = Gm(code, tsel) x, into outp and out of outn
+    x + dx/dt / (2 pi fpole) = v + k3 v^3,  v = v(inp) - v(inn)
+    Gm = (gm14 (30 + code)/44 - gtest)(1 - tsel) + gtest (1 - 2 tsel)
+
+With `tsel` high the main slices are parked and the test slice sees its input crossed, which is what `swap` does in G_d, so the model of G_d carries the swap's crossing. The swap's lag is not modelled. The output takes `go` and `cout` across the pair, the input `cin`, and a common-mode conductance to `vcm` stands for the DDA loop.
+
+`benches/model.py` fits the parameters at each corner from one transistor cell on its own bias, at code 14 with its outputs held at vcm:
+
+| parameter | taken from | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gm14 (uS) | Gm at 1 kHz | 6.967 | 6.250 | 7.653 |
+| gtest (uS) | Gm at 1 kHz with tsel high | 0.0612 | 0.0564 | 0.0653 |
+| go (nS) | output admittance at 1 kHz, inputs at vcm | 3.21 | 3.07 | 5.50 |
+| fpole (MHz) | Gm phase at -45 degrees | 56.7 | 42.7 | 65.4 |
+| k3 (1/V2) | sine and third-harmonic terms of the output current, 10 kHz, 100 mV peak | -0.84 | -2.01 | -0.41 |
+| cin (fF) | input admittance at 100 kHz, floating | 105.8 | 110.2 | 105.2 |
+| cout (fF) | output admittance at 100 kHz, floating | 17.3 | 17.5 | 17.6 |
+
+The figures are from `signoff sim signoff/kaupass.toml model --corner C` on commit f815f49, with the cell extracted.
+
 ## Known shortfalls
 
 - HD3 at ss_cold, code 0, is -47.6 dBc against -47 dBc. The input devices are in weak inversion (gm/Id near 30 at -40 C). More degeneration would help, but it also raises the tail and resistor noise.
