@@ -143,3 +143,10 @@ model-sweeps: setup netlists layouts logic model
 	        signoff sim runs/model_sweeps.toml $$0 --corner $$1 -D part=$$0-$$1 $$extra --out build/model-sweeps/$$0-$$1 \
 	        > build/model-sweeps/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
 	$(PYTHON) tools/collect_records.py build/model-sweeps doc/runs/model
+
+# DATASHEET
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir matplotlib
+	$(PYTHON) tools/datasheet_plots.py

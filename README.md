@@ -23,7 +23,7 @@ The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 w
 
 | cell | kind | contents |
 |---|---|---|
-| `ota` | xschem, drawn | degenerated lvt input slices forming the binary-weighted tail DAC, test slice, folded cascode, DDA common-mode loop |
+| `ota` | xschem, drawn, Verilog-A model | degenerated lvt input slices forming the binary-weighted tail DAC, test slice, folded cascode, DDA common-mode loop |
 | `swap` | xschem | lvt transmission gates that cross the damping inputs in test mode |
 | `capbank` | xschem, drawn | MIM unit arrays for CA, CB and CX |
 | `bias` | xschem | res_high_po beta-multiplier with start-up, replica DAC, wide-swing cascode bias, mid-supply reference |
@@ -31,9 +31,9 @@ The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 w
 | `comparator` | xschem | continuous-time comparator with hysteresis and capacitive input coupling |
 | `tmdrv` | xschem | test-mode drivers |
 | `biquad`, `kaupass` | SPICE | the filter and the top level, in `spice/` |
-| `osc_counter` | SystemVerilog | synchroniser, count of eight periods, timeout, frame out; runs in ngspice through d_cosim |
+| `osc_counter` | SystemVerilog | synchroniser, count of eight periods, timeout, frame out; runs in ngspice through d_cosim, and goes through the kit's OpenROAD flow (`flow/`) |
 
-Each leaf cell lives in `cells/NAME/` with the script that types out its schematic from a device table (`NAME.py`), the schematic and symbol it writes, and a short note. The drawn cells also keep the Magic script that draws them (`NAME.tcl`) and a picture of the layout. The tester procedure and the measurements are the Python package `kaupass/`.
+Each leaf cell lives in `cells/NAME/` with the script that types out its schematic from a device table (`NAME.py`), the schematic and symbol it writes, and a short note. The drawn cells also keep the Magic script that draws them (`NAME.tcl`) and a picture of the layout, and `ota` keeps its Verilog-A model (`ota.va`). The tester procedure and the measurements are the Python package `kaupass/`.
 
 ## Pins
 
@@ -140,12 +140,12 @@ All five ran on clean clones with an empty HOME. cdf0dd4 moves the biquad's poly
 
 ## Use
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has passed everything except the rows in `signoff/pending`, which it prints.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has passed everything except the rows in `signoff/pending`, which it prints.
 
 On a fresh machine, from the project's root:
 
 ```
-make signoff    # installs the Python packages, builds the netlists, layouts and counter, runs signoff run on ota, capbank and kaupass
+make signoff    # installs the Python packages, builds the netlists, layouts, model and counter, runs signoff run on ota, capbank and kaupass
 make test       # installs the Python packages and runs the tests of the package
 ```
 
