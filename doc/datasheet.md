@@ -85,16 +85,16 @@ The trim runs at 27 C with each corner's process, supply and passives, and the r
 
 ## Electrical characteristics
 
-The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The circuit has not changed between commits 0580f15, f815f49 and 91ae993.
+The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The circuit has not changed between commits 0580f15, f815f49, 91ae993 and 65c40e4.
 
 | run | command | commit | date |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF OPEN with exit code 0 | 0580f15 | 2026-12-25 |
+| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF PASS on every configuration, exit code 0 | 65c40e4 | 2026-12-25 |
 | model | `signoff sim signoff/kaupass.toml model --corner C` at each corner | f815f49 | 2026-12-25 |
 | sweeps | `make model-sweeps` (record Model sweeps) | f815f49 and 91ae993 | 2026-12-25 |
 | flow | `signoff sim signoff/kaupass.toml flow`, rows met | tree of f815f49 | 2026-12-25 |
 
-The sweeps ran twice. On f815f49 the drift sweep failed and the other runs finished, and on 91ae993 every run finished and gave the same tables for the runs that both hold. The drift and count figures and the plots below are from the records of the run on 91ae993.
+The sweeps ran twice. On f815f49 the drift sweep failed and the other runs finished, and on 91ae993 every run finished and gave the same tables for the runs that both hold. The drift and count figures and the plots below are from the records of the run on 91ae993. The CI run printed the same model and flow figures as the model and flow runs, and the same transistor figures as the CI run on 0580f15 that the README named before.
 
 Minimum and maximum are the extremes over tt, ss_cold and ff_hot, and typical is tt. In the last column "extracted" means `ota` and `capbank` extracted with the other cells from their schematics, and "ota extracted" means that the run holds `ota` only, extracted.
 
@@ -231,7 +231,7 @@ The `ota` cell has a Verilog-A model (`ota.va`), compiled by OpenVAF. It holds t
 | transistor f3db at that code (kHz) | 99.449 | 98.801 | 99.744 |
 | model_f3db, error (%) | 0.42 | 1.07 | 0.62 |
 
-Every figure is from the model run (f815f49). The row model_f3db (at most 3%) was met at all three corners. The fitted pole agrees with the ota second pole of the sign-off (56.8, 41.4 and 65.8 MHz, CI) within 1.3 MHz.
+Every figure is from the model run (f815f49), and the CI run gave the same. The row model_f3db (at most 3%) was met at all three corners. The fitted pole agrees with the ota second pole of the sign-off (56.8, 41.4 and 65.8 MHz, CI) within 1.3 MHz.
 
 The long records run on the model (sweeps, record Model sweeps). The model is trimmed at 27 C there, like the sign-off, and refitted at every temperature.
 
@@ -268,7 +268,7 @@ At 200 mVpp the model's THD lies within 1.7 dB of the sign-off's THD rows at cod
 | setup slack | 23.336 ns | ss_100C_1v60 | at least 0 |
 | hold slack | 0.113 ns | ff_n40C_1v95 | at least 0 |
 
-The figures are from the flow run on the tree of commit f815f49. The clock is 62.5 ns with 0.5 ns of setup and 0.1 ns of hold uncertainty, and hold is repaired to a margin of 0.1 ns. `osc` is asynchronous to clk and enters a two-flop synchroniser, so it is a false path.
+The figures are from the flow run on the tree of commit f815f49, and the CI run gave the same. The clock is 62.5 ns with 0.5 ns of setup and 0.1 ns of hold uncertainty, and hold is repaired to a margin of 0.1 ns. `osc` is asynchronous to clk and enters a two-flop synchroniser, so it is a false path.
 
 ## Layout and area
 
@@ -295,9 +295,9 @@ The pending list of the sign-off holds one row:
 
 | row | where | figure | limit | best figure |
 |---|---|---|---|---|
-| ota_gain | ff, 1.62 V, res and cap low, 125 C (a crossing of the specification's ranges) | 52.4 dB | at least 60 dB | 58.5 dB with the biases rebalanced, one attempt |
+| ota_gain | ff, 1.62 V, res and cap low, 125 C (a crossing of the specification's ranges) | 52.4 dB | at least 60 dB | 60.8 dB with a regular-Vt `cp` diode and wider fold sources, drawn, where the second pole at ss_cold falls to 39.56 MHz against its 40 MHz row (third of three recorded attempts, not taken) |
 
-The model and flow rows have benches since commit f815f49, and their pending entries were removed. They were met in the `signoff sim` runs above, but no whole `signoff run` on f815f49 is in the records, and no run of the planted model fault (bit1 tails on the bit0 gate, which must fail model_f3db) is recorded either.
+The CI run met the model and flow rows in a whole `signoff run`, and its planted model fault (the bit1 slice's tails on the bit0 gate) failed model_f3db at tt (7.6%) and ff_hot (4.4%).
 
 Stretch rows and figures that the specification does not hold:
 

@@ -31,4 +31,17 @@ Attempts 2 and 3 were `signoff sim runs/crossings.toml ota --corner ff_low_1v62_
 | ff_hot | attempt 2 | 66.58 | 68.6 | 0.010 | -59.13 | 0.47 | 57.86 | 15.13 | 25.6 |
 | ff_hot | attempt 3 | 66.35 | 69.8 | 0.008 | -59.27 | 0.50 | 57.50 | 15.17 | 25.3 |
 
-The row stays on the pending list until the drawn cell follows attempt 3. `ota.tcl` must take the new widths of MF, MLP and MTP (the `bias` cell is simulated from its schematic and takes its new MPB and `cp` diode as they are), and the extracted cell must then be judged again. Its second pole at ss_cold is the risk, because the schematic loses 2.7 MHz there and the extracted cell had only 1.3 MHz above the 40 MHz row, so the fold wiring will have to be shorter than in the present layout. HD3 at ss_cold keeps only 0.1 dB, and the noise and the code law move, so the whole sign-off and the crossings must be run again. The sink stack is no way to more gain. At the crossing, sinks 6 um wide gave 53.0 dB and a stack of two 16 um devices 52.8 dB, because the PMOS side (MP at gm/gds 9) sets the output resistance. A longer PMOS cascode (15 by 1.5 um, with a 1.5 um `cp` diode) gave 61 dB at the crossing, but its gate capacitance took p2 at ff_hot down by 20 MHz and the code law at ss_cold up to 1.6%.
+## Attempt 3 drawn
+
+The layout then took attempt 3 on a scratch copy of commit 726806d: the widths of MF, MLP and MTP in the pmos row of `ota.tcl` (18.5, 6.3 and 2.1 um), with the `bias` changes of attempt 3. `signoff run signoff/ota.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, 75,016 um2). The `ota` bench on the extracted cell (`signoff sim signoff/kaupass.toml ota --corner C` and `signoff sim runs/crossings.toml ota --corner ff_low_1v62_125`) gave:
+
+| corner | gain_db | p2_mhz | excess_phase_deg | hd3_dbc | gm_code_err_pct | vn_int_uv |
+|---|---|---|---|---|---|---|
+| ff_low_1v62_125 | 60.82 | 57.1 | -0.100 | -58.58 | 0.53 | 57.29 |
+| tt | 67.51 | 54.2 | -0.076 | -54.23 | 0.34 | 51.39 |
+| ss_cold | 67.32 | **39.56** | -0.079 | -47.15 | 0.96 | 46.87 |
+| ff_hot | 66.35 | 62.4 | -0.066 | -59.64 | 0.50 | 57.51 |
+
+The second pole at ss_cold misses its 40 MHz row by 0.44 MHz, so the drawn attempt 3 was not taken. Every other row is met. Splitting each fold source into two fingers with the drain in the middle, to halve its drain junction, made it worse: p2 at ss_cold 39.21 MHz and HD3 -46.61 dBc. The finger of 9.25 um falls in another lvt model bin, which moved the fold current and the output common mode by 8 mV.
+
+The row stays on the pending list with its best figure of 60.8 dB, drawn, at the cost of the second pole at ss_cold. What is left is the fold node's capacitance. The second pole falls with it, so about 1.1% less capacitance on the fold nodes would give back the 0.44 MHz, and their wiring alone carries 29 and 31 fF in the extracted cell. HD3 at ss_cold keeps only 0.15 dB, and the noise and the code law move, so a layout that takes the change needs the whole sign-off and the crossings again. The sink stack is no way to more gain. At the crossing, sinks 6 um wide gave 53.0 dB and a stack of two 16 um devices 52.8 dB, because the PMOS side (MP at gm/gds 9) sets the output resistance. A longer PMOS cascode (15 by 1.5 um, with a 1.5 um `cp` diode) gave 61 dB at the crossing, but its gate capacitance took p2 at ff_hot down by 20 MHz and the code law at ss_cold up to 1.6%.
