@@ -70,6 +70,7 @@ def characterise(corner, name="ota_fit", temps=None):
             "ac dec 20 1e3 1e9",
             "let gm = (i(Vhp) - i(Vhn)) / 2 / v(din)",
             "let phase = 180 / pi * cph(gm)",
+            "let fpole = 0",
             "meas ac fpole when phase = -45",
             "let gm14 = mag(gm[0])",
             'echo "gm14 = $&gm14" > %s' % out,
@@ -126,6 +127,10 @@ def read_values(path):
     missing = [key for key in PARAMETERS if key not in values and key != "k3"]
     if missing:
         raise bench.BenchError("the ota fit gave no %s" % ", ".join(missing))
+
+    # A failed meas leaves the value set before it
+    if not values["fpole"] > 0:
+        raise bench.BenchError("the ota's Gm phase never reached -45 degrees")
     return values
 
 

@@ -45,7 +45,7 @@ def drift(corner):
     by_temp = {fit["temp"]: fit for fit in fits}
     result = trimmed(corner, by_temp[bench.TRIM_TEMP])
 
-    rows, counts = [], []
+    rows = []
     for fit in fits:
         responses = model.model_responses(corner, fit, CODES, "drift_ac")
         for code in CODES:
