@@ -90,7 +90,7 @@ Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, 
 
 ## Counter flow
 
-`osc_counter` goes through the kit's stock OpenROAD flow for sky130hd by `flow/run.sh`, from the same RTL file that the testbenches read. `benches/flow.sh` runs it and times the routed counter at the slow corner (ss_100C_1v60) for setup and at the fast corner (ff_n40C_1v95) for hold, one corner at a time, with a 5% derate, and counts DRC, antenna, slew, capacitance and fanout violations. The flow's reports stay in build/flow/. The counter has 325 cells, and the bench took 2 min 38 s on 2 cores.
+`osc_counter` goes through the kit's stock OpenROAD flow for sky130hd by `flow/run.sh`, from the same RTL file that the testbenches read. `benches/flow.sh` runs it and times the routed counter at the slow corner (ss_100C_1v60) for setup and at the fast corner (ff_n40C_1v95) for hold, one corner at a time, with a 5% derate, and counts DRC, antenna, slew, capacitance and fanout violations. The flow's reports stay in build/flow/. The counter has 325 cells, and the bench took 2 min 38 s on 2 cores (`taskset -c 0,1`, once, on the tree of f815f49).
 
 ## Planted faults
 
@@ -103,7 +103,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project b
 | `ota_bit1_gate` | the bit1 slice's tails on tg0, the net of the line above, in schematic and layout alike | kaupass | model_f3db | tt (7.6%), ff_hot (4.4%) |
 | `capbank_dummy_open` | the dummy units' plate bar cut short in the layout | capbank | lvs | no corner |
 
-With `ota_bit1_gate`, Gm at code 14 still looks right to the model's fit, but its (30 + code) law no longer holds, so the model trims to a code where the transistor filter is 4 to 8% off. At ss_cold the model's code, 30, holds both bit0 and bit1 and the error is 0.3%.
+With `ota_bit1_gate` the model's fit takes in the lower Gm at code 14 (6.67 against 6.97 uS at tt) and carries it to every code by (30 + code), which the slice no longer follows, so the model trims to a code where the transistor filter is 4 to 8% off. At ss_cold the model's code, 30, holds both bit0 and bit1 and the error is 0.3%.
 
 ## Layout
 
