@@ -148,7 +148,7 @@ The model bench and the flow add 3.0 run-minutes and 2.8 minutes of wall time. T
 | 8 cores | 65c40e4 | 42 min 41 s | 1,962 s | SIGNOFF PASS, exit 0 |
 | 2 cores (`taskset -c 0,1`) | fddeb1c | 106 min 1 s | 5,832 s | SIGNOFF PASS, exit 0 |
 
-All seven ran on clean clones with an empty HOME. On 65c40e4 the model, the flow and the model fault came in, and the three configurations ended in SIGNOFF PASS; on the earlier commits the model and flow rows were pending. fddeb1c differs from 65c40e4 in the model fit's check that its phase measure ran, in signoff/pending and in docs. Its two-core run gave the same figures as the 8-core run on 65c40e4 in every row of the results table, spent 189.8 run-minutes against 106.4 on 0048d54, and had the machine to itself; it took 106 minutes, over the 100 that a two-core machine should take. cdf0dd4 moves the biquad's polynomials into one helper, with fits bit-identical on 17 AC runs, and gave the same figures as 0580f15 in every row of the results table. 0048d54 differs from 0580f15 in a comment of the start-up deck only, and 6c5e151 from 0048d54 in docs and in the recipe of `make reference-counts`, which CI does not run; 6c5e151 gave the same figures as 0580f15 in every row of the results table. On 0048d54 the two-core run gave the same figures as the 8-core run in every row of the results table, spent 106.4 run-minutes, and had one other run of ngspice beside it on a third core. The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between 4b65771 and 0580f15 the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
+All seven ran on clean clones with an empty HOME. On 65c40e4 the model, the flow and the model fault came in, and the three configurations ended in SIGNOFF PASS; on the earlier commits the model and flow rows were pending. fddeb1c differs from 65c40e4 in the model fit's check that its phase measure ran, in signoff/pending and in docs. Its two-core run gave the same figures as the 8-core run on 65c40e4 in every row of the results table, spent 189.8 run-minutes against 106.4 on 0048d54 for the same time points of the unchanged benches, and ran with no other simulation beside it; it took 106 minutes, over the 100 that a two-core machine should take. cdf0dd4 moves the biquad's polynomials into one helper, with fits bit-identical on 17 AC runs, and gave the same figures as 0580f15 in every row of the results table. 0048d54 differs from 0580f15 in a comment of the start-up deck only, and 6c5e151 from 0048d54 in docs and in the recipe of `make reference-counts`, which CI does not run; 6c5e151 gave the same figures as 0580f15 in every row of the results table. On 0048d54 the two-core run gave the same figures as the 8-core run in every row of the results table, spent 106.4 run-minutes, and had one other run of ngspice beside it on a third core. The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between 4b65771 and 0580f15 the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
 
 ## Runs outside CI
 
