@@ -136,7 +136,7 @@ The decks of the two runs spent the following, from the `rusage` of each deck (`
 | trim | 15 | 66 | 376922 | 1026307 | 65.1 | 134.4 |
 | total | 51 | 123 | 735526 | 1966382 | 115.5 | 233.4 |
 
-The model bench and the flow add 3.0 run-minutes and 2.8 minutes of wall time. The run on 65c40e4 took twice the run-minutes of the one on 0580f15 for the same work, so it took 42 minutes where the aim is 30. For its first 25 minutes up to two other ngspice runs shared the machine. The machine itself also ran slower that day: right after the CI run, with only one other ngspice run beside it, `signoff sim signoff/kaupass.toml idd --corner tt` took 161 s of ngspice time for the deck that took 90 s in the run on 0580f15, with the same netlist and time points. Why the machine's speed changes was not traced.
+The model bench and the flow add 3.0 run-minutes and 2.8 minutes of wall time. The run on 65c40e4 took twice the run-minutes of the one on 0580f15 for the same work, so it took 42 minutes where the aim is 30; the run on 468cdb7, with the same decks, took 26 minutes. For its first 25 minutes up to two other ngspice runs shared the machine. The machine itself also ran slower that day: right after the CI run, with only one other ngspice run beside it, `signoff sim signoff/kaupass.toml idd --corner tt` took 161 s of ngspice time for the deck that took 90 s in the run on 0580f15, with the same netlist and time points. Why the machine's speed changes was not traced.
 
 | machine | commit | whole `.ci/run` | of which the filter's spec check | verdict |
 |---|---|---|---|---|
@@ -147,8 +147,9 @@ The model bench and the flow add 3.0 run-minutes and 2.8 minutes of wall time. T
 | 8 cores | cdf0dd4 | 24 min 2 s | 1,195 s | SIGNOFF OPEN, exit 0 |
 | 8 cores | 65c40e4 | 42 min 41 s | 1,962 s | SIGNOFF PASS, exit 0 |
 | 2 cores (`taskset -c 0,1`) | fddeb1c | 106 min 1 s | 5,832 s | SIGNOFF PASS, exit 0 |
+| 8 cores | 468cdb7 | 26 min 21 s | 1,203 s | SIGNOFF PASS, exit 0 |
 
-All seven ran on clean clones with an empty HOME. On 65c40e4 the model, the flow and the model fault came in, and the three configurations ended in SIGNOFF PASS; on the earlier commits the model and flow rows were pending. fddeb1c differs from 65c40e4 in the model fit's check that its phase measure ran, in signoff/pending and in docs. Its two-core run gave the same figures as the 8-core run on 65c40e4 in every row of the results table, spent 189.8 run-minutes against 106.4 on 0048d54 for the same time points of the unchanged benches, and ran with no other simulation beside it; it took 106 minutes, over the 100 that a two-core machine should take. cdf0dd4 moves the biquad's polynomials into one helper, with fits bit-identical on 17 AC runs, and gave the same figures as 0580f15 in every row of the results table. 0048d54 differs from 0580f15 in a comment of the start-up deck only, and 6c5e151 from 0048d54 in docs and in the recipe of `make reference-counts`, which CI does not run; 6c5e151 gave the same figures as 0580f15 in every row of the results table. On 0048d54 the two-core run gave the same figures as the 8-core run in every row of the results table, spent 106.4 run-minutes, and had one other run of ngspice beside it on a third core. The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between 4b65771 and 0580f15 the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
+All eight ran on clean clones with an empty HOME. The last, on 468cdb7 (fddeb1c with README and plot-script changes), gave the same figures in every row of the results table, spent 140.1 run-minutes (model 2.3) and ran with no other simulation beside it. On 65c40e4 the model, the flow and the model fault came in, and the three configurations ended in SIGNOFF PASS; on the earlier commits the model and flow rows were pending. fddeb1c differs from 65c40e4 in the model fit's check that its phase measure ran, in signoff/pending and in docs. Its two-core run gave the same figures as the 8-core run on 65c40e4 in every row of the results table, spent 189.8 run-minutes against 106.4 on 0048d54 for the same time points of the unchanged benches, and ran with no other simulation beside it; it took 106 minutes, over the 100 that a two-core machine should take. cdf0dd4 moves the biquad's polynomials into one helper, with fits bit-identical on 17 AC runs, and gave the same figures as 0580f15 in every row of the results table. 0048d54 differs from 0580f15 in a comment of the start-up deck only, and 6c5e151 from 0048d54 in docs and in the recipe of `make reference-counts`, which CI does not run; 6c5e151 gave the same figures as 0580f15 in every row of the results table. On 0048d54 the two-core run gave the same figures as the 8-core run in every row of the results table, spent 106.4 run-minutes, and had one other run of ngspice beside it on a third core. The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between 4b65771 and 0580f15 the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
 
 ## Runs outside CI
 
