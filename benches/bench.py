@@ -1,11 +1,12 @@
 """Deck writing and ngspice runs shared by the command benches."""
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 
-from kaupass import frame
+from kaupass import frame, spicelog
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_HZ = 16e6
@@ -275,7 +276,49 @@ def run(corner, path):
               or "timestep too small" in line.lower()]
     if result.returncode != 0 or failed:
         raise BenchError("ngspice failed on %s: %s" % (os.path.basename(path), "; ".join(failed[:5]) or result.returncode))
+    with open(path) as handle:
+        deck_text = handle.read()
+    try:
+        spicelog.operating_point(deck_text, text)
+    except spicelog.OperatingPointError as error:
+        raise BenchError("%s: %s" % (os.path.basename(path), error)) from error
     return text
+
+
+# SETTLED OPERATING POINT
+# Every deck that starts from an operating point settles it by 100 us of transient at full supply,
+# with no Newton iteration or stepping first: at ss, 1.62 V the drawn core defeated gmin and source
+# stepping, and ngspice's own fallback stopped with the tail line's power-up boost still on.
+SETTLE = "optran 0 0 0 100n 100u 0"
+OP_VECTORS = {
+    "cm_a": "(v(xdut.xcore.ap)+v(xdut.xcore.an))/2",
+    "cm_b": "(v(xdut.nodep)+v(xdut.noden))/2",
+    "bn": "v(xdut.bn)",
+    "vcm": "v(xdut.vcm)",
+}
+OP_SAVES = "v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.nodep) v(xdut.noden) v(xdut.bn) v(xdut.vcm)"
+
+
+def op_lines(name, first_point=False):
+    """Control lines that write the node A and B common mode, bn and vcm to op_NAME.txt, after an op or
+    from the first point of a transient."""
+    lines = []
+    for index, (key, vector) in enumerate(OP_VECTORS.items()):
+        if first_point:
+            vector = re.sub(r"(v\([^)]*\))", r"\1[0]", vector)
+        lines += ["let op_%s = %s" % (key, vector),
+                  'echo "%s = $&op_%s" %s op_%s.txt' % (key, key, ">" if index == 0 else ">>", name)]
+    return lines
+
+
+def settled(corner, name, reference=None):
+    """The operating point a deck wrote, checked against vcm and against a reference deck's."""
+    values = spicelog.read_operating_point(os.path.join(corner.folder, "op_%s.txt" % name))
+    try:
+        spicelog.check_settled(values, reference)
+    except spicelog.OperatingPointError as error:
+        raise BenchError("%s: %s" % (name, error)) from error
+    return values
 
 
 def table(corner, filename, names):
@@ -328,20 +371,23 @@ def _count(corner, name, code, temp, window, power_up, reference):
     # iteration, so each clock edge through the input bridge took about nine iterations. The
     # bridges only compare with a threshold, so the limit is lifted. It changes the path of
     # Newton's method, not the point it converges to, so a reference run lifts it too.
+    saves = "v(clk) v(sdo) v(done) v(tm) v(xdut.osc) v(readv) " + OP_SAVES
     lines = stimulus.sources() + adc_load(corner.vdd, power_up=power_up) + [
-        ".save v(clk) v(sdo) v(done) v(xdut.nodep) v(xdut.noden) v(tm) v(xdut.osc) v(readv)",
+        ".save %s" % saves,
         ".options klu convabsstep=10",
         ".control",
         "set num_threads=1",
+    ] + ([] if power_up else [SETTLE]) + [
         "stop when v(readv) > 0.99",
         "tran 20n %g 0 %g" % (stimulus.free, MAX_STEP),
         "rusage all",
         "wrdata %s.txt v(clk) v(sdo) v(done) v(xdut.nodep)-v(xdut.noden) v(tm) v(xdut.osc)" % name,
-    ] + draw_lines(name) + [
+    ] + ([] if power_up else op_lines(name, first_point=True)) + draw_lines(name) + [
         ".endc",
     ]
     run(corner, deck(corner, name, lines, temp))
     wave = table(corner, name + ".txt", ["clk", "sdo", "done", "node", "tm", "osc"])
+    wave["op"] = None if power_up else settled(corner, name)
     inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
     value = frame.decode(wave["time"][inside], wave["clk"][inside], wave["sdo"][inside],
                          wave["done"][inside], corner.vdd)

@@ -255,7 +255,7 @@ def main():
     poles = measure.fit_biquad(freq[band], response[band])
 
     # One transistor AC at the model's code, with no transistor trim
-    freq, response, _, _ = transistor.small_signal(corner, result.code, noise=False)
+    freq, response, _, _, _ = transistor.small_signal(corner, result.code, "small_signal", noise=False)
     f3db = measure.f3db(freq, response)
 
     figures = {

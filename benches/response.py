@@ -23,7 +23,8 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(("code", "freq_hz", "gain_db", "phase_deg"))
         for code in CODES:
-            freq, response, noise_freq, density = transistor.small_signal(corner, code, noise=code == NOISE_CODE)
+            freq, response, noise_freq, density, _ = transistor.small_signal(corner, code, "small_signal_%d" % code,
+                                                                               noise=code == NOISE_CODE)
             for f, h in zip(freq, response):
                 writer.writerow(("%d" % code, "%.2f" % f, "%.3f" % (20 * np.log10(abs(h))), "%.2f" % np.degrees(np.angle(h))))
             figures["f3db_%d_khz" % code] = measure.f3db(freq, response) / 1e3

@@ -50,14 +50,34 @@ Breset reset 0 v = {vdd}*u(time-30.25e-6)*0.5*(1+tanh(176*(sin(2*pi*1e6*(time-30
 xadcp outp topp phi phib reset vmid vdd vss adc_side
 xadcn outn topn phi phib reset vmid vdd vss adc_side
 
-.save v(topp) v(topn) v(phi)
+.save v(topp) v(topn) v(phi) v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.nodep) v(xdut.noden) v(xdut.bn) v(xdut.vcm)
 .options klu
 .control
 set num_threads=1
+
+* The operating point is settled by 100 us of transient at full supply, as in the trim bench's
+* decks, and never taken from ngspice's own fallback.
+optran 0 0 0 100n 100u 0
+
 * 50 ns maximum step: the sampling edges are breakpoints, so the held value is taken at the
 * switch edge whatever the step.
 tran 10n 130u 0 50n
 rusage all
 wrdata thd.txt v(topp)-v(topn) v(phi)
+
+* OPERATING POINT
+let op_cm_a = (v(xdut.xcore.ap)[0]+v(xdut.xcore.an)[0])/2
+let op_cm_b = (v(xdut.nodep)[0]+v(xdut.noden)[0])/2
+let op_bn = v(xdut.bn)[0]
+let op_vcm = v(xdut.vcm)[0]
+echo "cm_a = $&op_cm_a" > op_thd.txt
+echo "cm_b = $&op_cm_b" >> op_thd.txt
+echo "bn = $&op_bn" >> op_thd.txt
+echo "vcm = $&op_vcm" >> op_thd.txt
+let op_cm_a_mv = 1e3*(op_cm_a-op_vcm)
+let op_cm_b_mv = 1e3*(op_cm_b-op_vcm)
+echo "op_cm_a_mv = $&op_cm_a_mv"
+echo "op_cm_b_mv = $&op_cm_b_mv"
+echo "op_bn_v = $&op_bn"
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trim at 27 C by the tester procedure, then AC, noise and a count at the run's temperature.
+"""Trim at 27 C by the tester procedure, then a count, AC and noise of the same part at 27, -40 and
+125 C.
 
 Every transient starts from the operating point at full supply; the function bench covers the
 power-up."""
@@ -19,7 +20,7 @@ OFFSET = 1.0
 FIT_BAND = 1e6  # above it the feed-in floor and the buffer poles leave the biquad form
 
 
-def small_signal(corner, code, noise=True):
+def small_signal(corner, code, name, temp=None, noise=True):
     lines = [
         "Vdd vdd 0 %g" % corner.vdd,
         "Vss vss 0 0",
@@ -37,27 +38,23 @@ def small_signal(corner, code, noise=True):
         "xadcn outn topn phi phib reset vmid vdd vss adc_side",
         ".control",
         "set num_threads=1",
-        # The operating point comes from 100 us of settling at full supply: at ss, 1.62 V the
-        # drawn core defeated gmin and source stepping, and ngspice's own fallback stopped with
-        # the tail line's power-up boost still on and node A at 0.29 V. With a supply ramp the
-        # settling itself stopped on a comparator node at -40 C.
-        "optran 0 0 0 100n 100u 0",
+        bench.SETTLE,
         "op",
-        "let supply_ua = -i(Vdd)*1e6",
-        'echo "op_supply_ua = $&supply_ua" > op.txt',
+    ] + bench.op_lines(name) + [
         "ac dec 40 100 2meg",
-        "wrdata ac.txt v(outp)-v(outn)",
+        "wrdata ac_%s.txt v(outp)-v(outn)" % name,
     ]
     if noise:
-        lines += ["noise v(outp,outn) Vsp dec 20 50 400k", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
-    lines += ["rusage all"] + bench.draw_lines("small_signal") + [".endc"]
-    bench.run(corner, bench.deck(corner, "small_signal", lines, counter=False))
-    ac = np.loadtxt(os.path.join(corner.folder, "ac.txt"))
+        lines += ["noise v(outp,outn) Vsp dec 20 50 400k", "setplot noise1", "wrdata noise_%s.txt onoise_spectrum" % name]
+    lines += ["rusage all"] + bench.draw_lines(name) + [".endc"]
+    bench.run(corner, bench.deck(corner, name, lines, temp, counter=False))
+    operating_point = bench.settled(corner, name)
+    ac = np.loadtxt(os.path.join(corner.folder, "ac_%s.txt" % name))
     response = ac[:, 1] + 1j * ac[:, 2]
     if not noise:
-        return ac[:, 0], response, None, None
-    spectrum = np.loadtxt(os.path.join(corner.folder, "noise.txt"))
-    return ac[:, 0], response, spectrum[:, 0], spectrum[:, 1]
+        return ac[:, 0], response, None, None, operating_point
+    spectrum = np.loadtxt(os.path.join(corner.folder, "noise_%s.txt" % name))
+    return ac[:, 0], response, spectrum[:, 0], spectrum[:, 1], operating_point
 
 
 def ring_amplitudes(wave, start, end, vdd):
@@ -69,33 +66,58 @@ def ring_amplitudes(wave, start, end, vdd):
     return ring.amplitudes[1], last
 
 
-def main():
-    corner = bench.Corner()
-    result, checks = bench.trim(corner, OFFSET, power_up=False)
-    readings = dict(result.readings)
+# Each part is trimmed once at 27 C and measured at 27, -40 and 125 C with that code, as on the
+# tester. A mismatch sample is measured at 27 C only.
+TEMPERATURES = (("", 27.0), ("_cold", -40.0), ("_hot", 125.0))
 
-    # Count at the run's temperature with that code, allowing for 15% of drift. At 27 C with the
-    # code not moved, the check count was that count: same netlist, temperature, code and sequence.
-    reused = corner.temp == bench.TRIM_TEMP and result.code in checks
+
+def measure_at(corner, result, checks, suffix, temp):
+    """Count, AC and noise of the trimmed part at one temperature; the figures carry the suffix."""
+    reused = temp == bench.TRIM_TEMP and result.code in checks
     if reused:
         (code, count, start, end), wave = checks[result.code]
     else:
+        # a window that allows 15% of drift
         expected = tester.Fit(result.slope, result.intercept).frequency(result.code)
         window = bench.window_for(expected, 0.85)
-        measured, waves = bench.counts(corner, "count_run", [result.code], temp=corner.temp, windows=[window],
-                                       power_up=False)
+        measured, waves = bench.counts(corner, "count_run" + suffix, [result.code], temp=temp,
+                                       windows=[window], power_up=False)
         code, count, start, end = measured[0]
         wave = waves[0]
     counted_hz = frame.frequency_from_count(count)
     first, last = ring_amplitudes(wave, start, end, corner.vdd)
 
-    # AC and noise
-    freq, response, noise_freq, density = small_signal(corner, result.code)
+    name = "small_signal_%s" % ("%d" % temp if temp >= 0 else "m%d" % -temp)
+    freq, response, noise_freq, density, operating_point = small_signal(corner, result.code, name, temp)
+    if not reused:
+        bench.settled(corner, "count_run%s_%d" % (suffix, code), operating_point)
     band = freq <= FIT_BAND
     fit = measure.fit_biquad(freq[band], response[band])
-    f3db = measure.f3db(freq, response)
-    draws = bench.check_draws(corner)
+    values = [
+        ("count_run", "", count),
+        ("count_run_is_check", "", int(reused)),
+        ("ring_start", "mv", 1e3 * first),
+        ("ring_end", "mv", 1e3 * last),
+        ("ring_growth", "", last / first),
+        ("fp", "khz", fit.fp / 1e3),
+        ("q", "", fit.q),
+        ("fz", "khz", fit.fz / 1e3),
+        ("f3db", "khz", measure.f3db(freq, response) / 1e3),
+        ("atten_500k", "db", measure.attenuation(freq, response)),
+        ("noise", "uvrms", 1e6 * measure.noise_rms(noise_freq, density)),
+        ("pole_error", "pct", 100 * abs(counted_hz - fit.fp) / fit.fp),
+        ("op_cm_a", "mv", 1e3 * (operating_point["cm_a"] - operating_point["vcm"])),
+        ("op_cm_b", "mv", 1e3 * (operating_point["cm_b"] - operating_point["vcm"])),
+        ("op_bn", "v", operating_point["bn"]),
+    ]
+    figures = {base + suffix + ("_" + unit if unit else ""): value for base, unit, value in values}
+    return figures, operating_point
 
+
+def main():
+    corner = bench.Corner()
+    result, checks = bench.trim(corner, OFFSET, power_up=False)
+    readings = dict(result.readings)
     figures = {
         "code": result.code,
         "moved": result.moved,
@@ -103,19 +125,18 @@ def main():
         "count_6": readings[6],
         "count_25": readings[25],
         "count_check": result.readings[-1][1],
-        "count_run": count,
-        "count_run_is_check": int(reused),
-        "ring_start_mv": 1e3 * first,
-        "ring_end_mv": 1e3 * last,
-        "fp_khz": fit.fp / 1e3,
-        "q": fit.q,
-        "fz_khz": fit.fz / 1e3,
-        "f3db_khz": f3db / 1e3,
-        "atten_500k_db": measure.attenuation(freq, response),
-        "noise_uvrms": 1e6 * measure.noise_rms(noise_freq, density),
-        "pole_error_pct": 100 * abs(counted_hz - fit.fp) / fit.fp,
-        "decks_same_draw": draws,
     }
+    temperatures = TEMPERATURES[:1] if corner.seed else TEMPERATURES
+    for suffix, temp in temperatures:
+        values, operating_point = measure_at(corner, result, checks, suffix, temp)
+        figures.update(values)
+        if temp == bench.TRIM_TEMP:
+            # the trim's count decks against the AC deck at 27 C
+            for code in list(tester.FIT_CODES):
+                bench.settled(corner, "count_fit_%d" % code, operating_point)
+            for code in checks:
+                bench.settled(corner, "count_check_%d" % code, operating_point)
+    figures["decks_same_draw"] = bench.check_draws(corner)
     bench.report(figures)
 
 
