@@ -5,7 +5,14 @@ DRAWN := ota capbank
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment in build/, since a Debian python3
+# refuses pip installs into itself. Benches and post scripts run as python3 from there.
+ifndef SYSTEM_PYTHON
+SYSTEM_PYTHON := $(shell command -v python3)
+endif
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists schematics layouts pictures logic model setup test signoff clean
 .SECONDEXPANSION:
@@ -17,7 +24,7 @@ schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
 cells/%.sch: cells/$$(*D)/$$(*F).py tools/schgen.py tools/core_devices.py
-	$(PYTHON) $<
+	$(SYSTEM_PYTHON) $<
 
 # Several xschem runs may start at once under make -j, so undo stays in memory.
 build/xschem/%.spice: cells/$$*/$$*.sch
@@ -46,7 +53,7 @@ layouts: $(REDUCED)
 
 $(REDUCED): build/layout/ota.gds build/xschem/ota.spice tools/reduce_parasitics.py signoff/ota.toml
 	signoff extract signoff/ota.toml ota
-	$(PYTHON) tools/reduce_parasitics.py build/extracted/ota.spice $@ --quiet "$(OTA_QUIET)" --threshold 0.5e-15
+	$(SYSTEM_PYTHON) tools/reduce_parasitics.py build/extracted/ota.spice $@ --quiet "$(OTA_QUIET)" --threshold 0.5e-15
 
 # The committed pictures of the drawn cells, remade by hand after a layout change
 pictures: $(LAYOUTS)
@@ -84,9 +91,13 @@ flow:
 	bash flow/run.sh
 
 # SETUP AND CHECKS
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
+	@touch $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -100,7 +111,7 @@ clean:
 	rm -rf build
 
 # RUNS OUTSIDE CI
-.PHONY: mode-change crossings reference-counts model-sweeps
+.PHONY: mode-change crossings reference-counts model-sweeps sequence
 MODE_CORNERS := tt ss_cold ff_hot
 
 mode-change: netlists layouts logic
@@ -109,16 +120,21 @@ mode-change: netlists layouts logic
 	done
 
 # Four runs at a time, each under its own name so that the folders of parallel runs stay apart.
-# The trim bench comes first, since it takes the longest.
-CROSSING_BENCHES ?= trim ota startup stability comparator buffer
+# The trim bench runs at the crossings at 27 C only, since it measures each part at -40 and 125 C
+# too, and comes first as it takes the longest. THD runs where the cascode headroom is least.
+CROSSING_BENCHES ?= ota startup stability comparator buffer
 CROSSING_CORNERS ?= ss_high_1v62_m40 ss_high_1v62_27 ff_low_1v62_125 ff_low_1v62_27 \
     ss_low_1v62_m40 ss_low_1v62_27 ff_high_1v98_125 ff_high_1v98_27
+TRIM_CROSSINGS ?= ss_high_1v62_27 ff_low_1v62_27 ss_low_1v62_27 ff_high_1v98_27
+THD_CROSSINGS ?= ff_low_1v62_125
+CROSSING_RUNS ?= $(foreach corner,$(TRIM_CROSSINGS),trim:$(corner)) $(foreach corner,$(THD_CROSSINGS),thd:$(corner)) \
+    $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench):$(corner)))
 CROSSING_JOBS ?= 4
 
 crossings: setup netlists layouts logic
 	@mkdir -p build/crossings
 	{ git rev-parse --short HEAD; git status --short; } > build/crossings/tree-$$(date +%H%M).txt
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	for run in $(CROSSING_RUNS); do echo $$run; done | tr : ' ' | \
 	    xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim runs/crossings.toml $$0 --corner $$1 -D part=$$0-$$1 \
 	        > build/crossings/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
 	@grep -h "^row" build/crossings/*.log
@@ -144,9 +160,25 @@ model-sweeps: setup netlists layouts logic model
 	        > build/model-sweeps/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not pass"'
 	$(PYTHON) tools/collect_records.py build/model-sweeps doc/runs/model
 
+# R25: the tester's whole sequence in one transient at the three corners, in parallel, each run
+# under its own name and folder. SEQUENCE_AT=counts=1 runs the power-up, the first count and the
+# tone only, to estimate the cost.
+SEQUENCE_CORNERS ?= tt ss_cold ff_hot
+SEQUENCE_RECORD ?= doc/runs/sequence.md
+
+sequence: setup netlists layouts logic
+	@rm -rf build/sequence && mkdir -p build/sequence
+	{ git rev-parse --short HEAD; git status --short; } > build/sequence/tree.txt
+	for corner in $(SEQUENCE_CORNERS); do echo $$corner; done | \
+	    xargs -P 3 -n 1 sh -c 'begin=$$(date +%s); \
+	        signoff sim runs/sequence.toml sequence --corner $$0 -D part=$$0 -j 1 $(if $(SEQUENCE_AT),--at $(SEQUENCE_AT)) \
+	        --out build/sequence/$$0 > build/sequence/$$0.log 2>&1 || echo "sequence at $$0 did not pass"; \
+	        echo $$(($$(date +%s) - begin)) > build/sequence/$$0.seconds'
+	$(PYTHON) tools/sequence_record.py build/sequence $(SEQUENCE_RECORD)
+
 # DATASHEET
 .PHONY: datasheet-plots
 
-datasheet-plots:
+datasheet-plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir matplotlib
 	$(PYTHON) tools/datasheet_plots.py
