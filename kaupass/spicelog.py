@@ -47,9 +47,10 @@ def check_run(folder, deck="run.sp", log="run.log"):
 
 
 # SETTLED OPERATING POINT
-# The loops of nodes A and B hold their common mode about 6 mV above vcm at tt once the bias is up.
-# A deck that stopped on the power-up path (the tail line's boost still on) had node A at 0.29 V.
-CM_TOLERANCE = 0.025  # V, node common mode against vcm
+# The loops of nodes A and B hold their common mode about 6 mV above vcm at tt, and 27 to 34 mV
+# above it at 1.62 V and 125 C, where the fold runs out of headroom. A deck that stopped on the
+# power-up path (the tail line's boost still on) had node A at 0.29 V, 0.6 V below vcm.
+CM_TOLERANCE = 0.100  # V, node common mode against vcm
 # Between decks of one part at one temperature, whose codes may differ: the node common mode moves by
 # about 0.25 mV a code at tt.
 MATCH_TOLERANCE = 0.010  # V

@@ -76,9 +76,10 @@ def test_settled_returns_worst_error():
     assert spicelog.check_settled(point(cm_a=0.905, cm_b=0.891)) == pytest.approx(-0.009)
     assert spicelog.check_settled(point(cm_a=0.891, cm_b=0.905)) == pytest.approx(-0.009)
     assert spicelog.check_settled(point(cm_a=0.912, cm_b=0.895)) == pytest.approx(0.012)
+    assert spicelog.check_settled(point(cm_a=0.934, cm_b=0.933)) == pytest.approx(0.034)
 
 
-@pytest.mark.parametrize("name, value", [("cm_a", 0.29), ("cm_b", 0.93), ("cm_a", 0.87), ("cm_b", 1.5)])
+@pytest.mark.parametrize("name, value", [("cm_a", 0.29), ("cm_b", 1.01), ("cm_a", 0.79), ("cm_b", 1.5)])
 def test_unsettled_node_fails(name, value):
     with pytest.raises(spicelog.OperatingPointError, match=name):
         spicelog.check_settled(point(**{name: value}))

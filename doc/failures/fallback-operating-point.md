@@ -6,7 +6,7 @@ Cause: when Newton's method, gmin stepping and source stepping all fail, ngspice
 
 Fix:
 - Every deck of the filter that starts from an operating point (the count transients of the trim bench, its AC and noise deck, the THD deck) settles it by `optran 0 0 0 100n 100u 0`, 100 us of transient at full supply with no Newton iteration or stepping first.
-- Each of these decks writes the common mode of nodes A and B, `bn` and `vcm` at its operating point. A run fails where a node common mode is more than 25 mV from vcm. In the trim bench each count deck must also agree with the AC deck at the same temperature within 10 mV, since the common mode moves by about 0.25 mV a code.
+- Each of these decks writes the common mode of nodes A and B, `bn` and `vcm` at its operating point. A run fails where a node common mode is more than 100 mV from vcm (the settled nodes sit 6 mV above vcm at tt and up to 34 mV above it at 1.62 V, 125 C). In the trim bench each count deck must also agree with the AC deck at the same temperature within 10 mV, since the common mode moves by about 0.25 mV a code.
 - A run fails where the log shows a transient operating point that the deck did not ask for, or a failed one (`kaupass.spicelog`, called by `bench.run` and by the post scripts of the plain decks).
 - tests/test_spicelog.py runs ngspice on a planted non-convergent start (tests/cases/fallback_op.sp), whose operating point can only come from the fallback, and `bench.run` fails it. The same deck with the settling passes.
 
