@@ -174,7 +174,7 @@ sequence: setup netlists layouts logic
 	        signoff sim runs/sequence.toml sequence --corner $$0 -D part=$$0 -j 1 $(if $(SEQUENCE_AT),--at $(SEQUENCE_AT)) \
 	        --out build/sequence/$$0 > build/sequence/$$0.log 2>&1 || echo "sequence at $$0 did not pass"; \
 	        echo $$(($$(date +%s) - begin)) > build/sequence/$$0.seconds'
-	$(PYTHON) tools/sequence_record.py build/sequence $(SEQUENCE_RECORD)
+	$(PYTHON) tools/sequence_record.py build/sequence $(SEQUENCE_RECORD) $(SEQUENCE_CORNERS)
 
 # DATASHEET
 .PHONY: datasheet-plots

@@ -117,13 +117,14 @@ def measure_at(corner, result, checks, suffix, temp):
 def main():
     corner = bench.Corner()
     result, checks = bench.trim(corner, OFFSET, power_up=False)
-    readings = dict(result.readings)
+    # the fit codes first, in order, then the check; a check at code 6 or 25 must not replace them
+    (_, count_6), (_, count_25) = result.readings[:2]
     figures = {
         "code": result.code,
         "moved": result.moved,
         "flagged": int(result.out_of_range),
-        "count_6": readings[6],
-        "count_25": readings[25],
+        "count_6": count_6,
+        "count_25": count_25,
         "count_check": result.readings[-1][1],
     }
     temperatures = TEMPERATURES[:1] if corner.seed else TEMPERATURES
