@@ -75,7 +75,6 @@ ac dec 20 1e3 1e9
 let gm = (i(vmp)-i(vmn))/2/v(d2)
 let ph = 180/pi*cph(gm)
 let gm0 = mag(gm[0])*1e6
-set gm14 = "$&gm0"
 echo "gm_us = $&gm0"
 meas ac ph927 find ph at=92.7e3
 meas ac p2 when ph=-45
@@ -98,7 +97,7 @@ let vn10 = inoise_spectrum[40]*1e9
 echo "vn_10k_nv = $&vn10"
 
 * GM AGAINST CODE
-set errmax = 0
+echo "code gm_us" > gm_codes.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
   let b4 = floor(c/16)*$vsup
@@ -113,21 +112,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vc0 dc = $&b0
   ac lin 1 1e3 1e3
   let g = 1e6*mag((i(vmp)-i(vmn))/2/v(d2))
-  let err = 100*abs(g/($gm14*(30+$code)/44)-1)
-  echo "code $code gm $&g err $&err"
-  if err > $errmax
-    set errmax = "$&err"
-  end
-  if $code = 0
-    set gmlo = "$&g"
-  end
-  if $code = 31
-    set gmhi = "$&g"
-  end
+  echo "$code $&g" >> gm_codes.txt
 end
-echo "gm_code_err_pct = $errmax"
-echo "gm_code0_us = $gmlo"
-echo "gm_code31_us = $gmhi"
 
 * SWAP LAG AT CODE 31, STRAIGHT AND CROSSED
 alter vc4 dc = $vsup

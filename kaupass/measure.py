@@ -413,3 +413,74 @@ def oscillation(time, v, threshold=0.0, start=None, stop=None):
                            for first, last in zip(rising, rising[1:])])
     period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
     return Ring(float(period), crossings, amplitudes)
+
+
+# HELD SAMPLES AND TWO-TONE RECORDS
+
+# A sample is read just before the edge that opens the switch, where the top plate still follows the
+# output. The reset to mid-supply comes 10 ns after that edge.
+HOLD_LEAD = 1e-9
+
+
+@dataclass(frozen=True)
+class Held:
+    moments: np.ndarray  # s
+    values: np.ndarray
+    amplitude: float
+    phase: float  # rad, of v = amplitude cos(2 pi f t + phase) at the sample moments
+
+
+def held_samples(time, held, begin, rate, track, count, f, tolerance=1e-6):
+    """count samples of a sampler whose tracking phases start at begin plus whole periods, and the tone
+    at f in them by a coherent DFT."""
+    time = _axis("time", time, strict=False)
+    held = _vector("held", held)
+    _same_length(time, held, "held")
+    begin = _scalar("begin", begin, positive=False)
+    rate = _scalar("rate", rate)
+    track = _scalar("track", track)
+    f = _scalar("f", f)
+    if isinstance(count, bool) or int(count) != count or count < 2:
+        raise MeasureError("count %r must be a whole number of 2 or more" % (count,))
+    count = int(count)
+    if not HOLD_LEAD < track <= 1 / rate:
+        raise MeasureError("track %g s does not fit in a sampling period of %g s" % (track, 1 / rate))
+
+    cycles = f * count / rate
+    if cycles < 1 - tolerance:
+        raise MeasureError("%d samples are shorter than one period of %g Hz" % (count, f))
+    if abs(cycles - round(cycles)) > tolerance:
+        raise MeasureError("%d samples hold %.6f periods of %g Hz, so they are not coherent" % (count, cycles, f))
+    if 2 * round(cycles) >= count:
+        raise MeasureError("%g Hz is not below half the rate %g Hz" % (f, rate))
+
+    moments = begin + np.arange(count) / rate + track - HOLD_LEAD
+    if moments[0] < time[0]:
+        raise MeasureError("record starts at %g s, after the first sample" % time[0])
+    if moments[-1] > time[-1]:
+        raise MeasureError("record ends at %g s, before the last sample" % time[-1])
+    values = np.interp(moments, time, held)
+
+    coefficient = 2 / count * np.sum(values * np.exp(-2j * np.pi * f * moments))
+    return Held(moments, values, float(np.abs(coefficient)), float(np.angle(coefficient)))
+
+
+def tone_thd(time, v, f, periods, orders=(2, 3, 4, 5)):
+    """THD of the tone at f in a continuous record, from the harmonics of the orders given, each by
+    tone over the same last periods."""
+    if isinstance(orders, (str, bytes)) or len(orders) == 0:
+        raise MeasureError("orders %r must be a list of harmonic orders" % (orders,))
+    for order in orders:
+        if isinstance(order, bool) or int(order) != order or order < 2:
+            raise MeasureError("harmonic order %r must be a whole number of 2 or more" % (order,))
+    if len(set(orders)) != len(orders):
+        raise MeasureError("harmonic orders %r repeat" % (orders,))
+
+    fundamental = tone(time, v, f, periods).amplitude
+    if fundamental == 0:
+        raise MeasureError("no signal at %g Hz" % f)
+    distortion = np.sqrt(sum(tone(time, v, int(order) * f, int(order) * periods).amplitude ** 2
+                             for order in orders))
+    if distortion == 0:
+        return float("-inf")
+    return float(20 * np.log10(distortion / fundamental))

@@ -29,7 +29,7 @@ The bias sink must stay in compliance down to the ib pin voltage above. Currents
 
 ## Results
 
-benches/buffer.sp and benches/stability.sp load the buffer with the ADC network of benches/adc_load.spice (kit transmission gate and 2 pF MIM per side) and with the comparator in its off state, which ties its 2 pF coupling capacitors to vss through the hold switches. In benches/buffer.sp the bias is 10 uA from an ideal current source; in benches/stability.sp it comes from the `bias` cell (6.6 uA at ss_cold, 15 uA at ff_hot).
+benches/buffer.sp and benches/stability.py load the buffer with the ADC network of benches/adc_load.spice (kit transmission gate and 2 pF MIM per side) and with the comparator in its off state, which ties its 2 pF coupling capacitors to vss through the hold switches. In benches/buffer.sp the bias is 10 uA from an ideal current source; in benches/stability.py it comes from the `bias` cell (6.6 uA at ss_cold, 15 uA at ff_hot).
 
 Figures of the degenerated DDA, 2026-12-24: the buffer rows from `signoff sim` of benches/buffer.sp under a private configuration that adds that deck to signoff/kaupass.toml, the phase margins from `signoff sim signoff/kaupass.toml stability`.
 

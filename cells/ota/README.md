@@ -57,7 +57,7 @@ Per side and per unit of slice current (55 nA at tt), the currents are:
 
 ## Results
 
-From `benches/ota.sp` (held outputs for Gm, HD3 and the code law, 6 pF floating load for gain and noise) and `benches/stability.sp` (whole deck, with the capacitor bank), at code 14 unless noted. The figures in this table are from the schematic with the estimated wire loads that it carried before the cell was drawn. The Layout section below gives the same bench on the final schematic and on the extracted cell.
+From `benches/ota.sp` (held outputs for Gm, HD3 and the code law, 6 pF floating load for gain and noise) and the stability bench (`benches/stability.py`, with the capacitor bank), at code 14 unless noted. The figures in this table are from the schematic with the estimated wire loads that it carried before the cell was drawn. The Layout section below gives the same bench on the final schematic and on the extracted cell.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
