@@ -18,6 +18,7 @@ TONE_HZ = 1e4
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     spicelog.check_run(folder)
+    spicelog.check_settled(spicelog.read_operating_point(os.path.join(folder, "op_thd.txt")))
 
     path = os.path.join(folder, "thd.txt")
     data = np.loadtxt(path)

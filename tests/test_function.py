@@ -220,12 +220,15 @@ SETTLED_LOG = "Note: Transient op started\nNote: Transient op finished successfu
 PLAIN_DECK = "* deck\n.control\ntran 10n 130u 0 50n\n.endc\n"
 
 
-def thd_folder(folder, deck, log, third=10 ** (-50 / 20) * 0.1, stop=130e-6):
+SETTLED_NODES = "cm_a = 0.907744\ncm_b = 0.907729\nbn = 0.629956\nvcm = 0.9\n"
+
+
+def thd_folder(folder, deck, log, third=10 ** (-50 / 20) * 0.1, stop=130e-6, nodes=SETTLED_NODES):
     time = grid(stop, seed=3)
     held = sampled(time, sine(0.1, 1.2, 0.004, third), thd_post.BEGIN)
     phi = np.where(np.mod(time - thd_post.BEGIN, 1e-6) < TRACK, 1.8, 0.0)
     np.savetxt(os.path.join(folder, "thd.txt"), np.column_stack([time, held, time, phi]))
-    for name, text in (("run.sp", deck), ("run.log", log)):
+    for name, text in (("run.sp", deck), ("run.log", log), ("op_thd.txt", nodes)):
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(text)
 
@@ -243,6 +246,20 @@ def test_thd_post_fallback_fails(tmp_path, monkeypatch):
     thd_folder(str(tmp_path), PLAIN_DECK, "Warning: source stepping failed\n" + SETTLED_LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spicelog.OperatingPointError, match="fallback"):
+        thd_post.main()
+
+
+def test_thd_post_unsettled_node_fails(tmp_path, monkeypatch):
+    thd_folder(str(tmp_path), SETTLED_DECK, SETTLED_LOG, nodes=SETTLED_NODES.replace("cm_a = 0.907744", "cm_a = 0.29"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicelog.OperatingPointError, match="cm_a"):
+        thd_post.main()
+
+
+def test_thd_post_missing_nodes_fail(tmp_path, monkeypatch):
+    thd_folder(str(tmp_path), SETTLED_DECK, SETTLED_LOG, nodes="cm_a = 0.907744\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicelog.OperatingPointError, match="lacks"):
         thd_post.main()
 
 

@@ -27,7 +27,7 @@ ROWS = [
     ("test-mode ring growth over the count, 27 C", "1 to 1.5", "trim", "ring_growth", "{corner}_temp_27", "%.2f"),
     ("THD, code 0 (dBc)", "at most -40", "thd", "thd_dbc", "{corner}_code_0", "%.1f"),
     ("THD, code 31 (dBc)", "at most -40", "thd", "thd_dbc", "{corner}_code_31", "%.1f"),
-    ("passband gain at 10 kHz, held samples (dB)", "-0.5 to 0.5", "function", "gain_10k_db", "{corner}", "%.2f"),
+    ("passband gain at 10 kHz, held samples (dB)", "-0.5 to 0.5", "function", "gain_10k_db", "{corner}", "%.3f"),
     ("500 kHz rejection, whole chain (dB)", "at least 30", "function", "rejection_500k_db", "{corner}", "%.1f"),
     ("10 kHz gain change under a 500 kHz tone (dB)", "-0.5 to 0.5", "function", "compression_10k_db", "{corner}", "%.2f"),
     ("10 kHz THD with a 500 kHz tone (dBc)", "at most -40", "function", "thd_two_tone_dbc", "{corner}", "%.1f"),

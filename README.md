@@ -1,6 +1,8 @@
 # kaupass
 
-kaupass is a fully differential continuous-time anti-alias filter for the 1 MS/s ADC input of a SKY130 microcontroller. It is one open-loop gm-C biquad with a trimmed 100 kHz corner and a transmission zero near 500 kHz, running from 1.62 to 1.98 V and -40 to 125 C. The integrators are pretuned by a stored 5-bit code with no tuning loop. On the tester the biquad is turned into an oscillator, a comparator squares the ring and an on-chip counter measures eight periods against the 16 MHz tester clock, and the tester procedure turns counts at three codes into the stored code.
+kaupass is a fully differential continuous-time anti-alias filter for the 1 MS/s ADC input of a SKY130 microcontroller. It is one open-loop gm-C biquad with a trimmed 100 kHz corner and a transmission zero near 500 kHz, running from 1.62 to 1.98 V and -40 to 125 C. The integrators are pretuned by a stored 5-bit code with no tuning loop. On the tester the biquad is turned into an oscillator, a comparator squares the ring, an on-chip counter measures eight periods against the 16 MHz tester clock, and the tester procedure turns counts at three codes into the stored code.
+
+The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 with fp = 92.7 kHz, Q = 0.80 and fz = 510 kHz. All four transconductors are the same `ota` cell on the same bias and code, so the pole and zero ratios are ratios of capacitor units. The datasheet (doc/datasheet.md) gives the curves, the test mode and the trim.
 
 ## Block diagram
 
@@ -17,7 +19,75 @@ kaupass is a fully differential continuous-time anti-alias filter for the 1 MS/s
  bias: beta-multiplier on res_high_po, replica of the tail DAC, cascode biases, vcm, buffer and comparator currents
 ```
 
-The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 with fp = 92.7 kHz, Q = 0.80 and fz = 510 kHz. All four transconductors are the same `ota` cell on the same bias and code, so the pole and zero ratios are ratios of capacitor units.
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | analog in | from a 10 kohm source, common mode vdd/2 |
+| outp, outn | analog out | to the ADC sampling capacitors, common mode vdd/2 |
+| code4 ... code0 | digital in | stored trim code |
+| tm | digital in | test mode |
+| clk, rst_n, start | digital in | 16 MHz tester clock, reset, start of count |
+| sdo, done | digital out | count frame (start bit, 12-bit count MSB first, even parity), frame valid |
+
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone of commit b9ea1be on 2026-12-25, on 8 cores with an empty HOME, which ended with exit code 0 after 23 min 22 s. `ota` and `capbank` ended in SIGNOFF PASS, and the filter in SIGNOFF OPEN: it passed 38 of its 40 spec items, and the two that failed are the open rows `function_compression` and `function_thd_two_tone` of signoff/pending. Its three planted faults were caught. `ota` and `capbank` were simulated extracted, every other cell from its schematic, and the last column says which of the two drawn cells a row's runs held, read from the netlist of each run. Each corner's part is trimmed once at 27 C and measured with that code at 27, -40 and 125 C. In the model rows the model filter replaces the four `ota` cells. The table is printed by `python3 tools/results_table.py build/signoff/kaupass` from that run's folders.
+
+| row | limit | tt | ss_cold | ff_hot | simulated with |
+|---|---|---|---|---|---|
+| trimmed code at 27 C |  | 15 | 28 | 4 | ota extracted, capbank extracted |
+| f3db at 27 C (kHz) | 95 to 105 | 99.45 | 98.78 | 99.85 | ota extracted, capbank extracted |
+| f3db at -40 C with the 27 C code (kHz) | 85 to 115 | 102.24 | 100.63 | 102.74 | ota extracted, capbank extracted |
+| f3db at 125 C with the 27 C code (kHz) | 85 to 115 | 93.94 | 94.01 | 94.42 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, 27 C (dB) | at least 30 | 63.3 | 63.9 | 61.7 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, -40 C (dB) | at least 30 | 51.7 | 56.1 | 50.7 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, 125 C (dB) | at least 30 | 50.1 | 50.2 | 51.0 | ota extracted, capbank extracted |
+| output noise, 27 C (uVrms) | at most 120 | 81.6 | 76.1 | 86.8 | ota extracted, capbank extracted |
+| output noise, -40 C (uVrms) | at most 120 | 72.1 | 67.2 | 77.1 | ota extracted, capbank extracted |
+| output noise, 125 C (uVrms) | at most 120 | 96.0 | 89.7 | 101.6 | ota extracted, capbank extracted |
+| pole error, 27 C (%) | at most 2 | 0.40 | 0.24 | 0.49 | ota extracted, capbank extracted |
+| pole error, -40 C (%) | at most 2 | 0.39 | 0.11 | 0.52 | ota extracted, capbank extracted |
+| pole error, 125 C (%) | at most 2 | 0.36 | 0.16 | 0.45 | ota extracted, capbank extracted |
+| test-mode ring growth over the count, 27 C | 1 to 1.5 | 1.25 | 1.16 | 1.39 | ota extracted, capbank extracted |
+| THD, code 0 (dBc) | at most -40 | -57.0 | -47.6 | -65.0 | ota extracted, capbank extracted |
+| THD, code 31 (dBc) | at most -40 | -62.8 | -53.2 | -71.5 | ota extracted, capbank extracted |
+| passband gain at 10 kHz, held samples (dB) | -0.5 to 0.5 | -0.006 | -0.009 | -0.014 | ota extracted, capbank extracted |
+| 500 kHz rejection, whole chain (dB) | at least 30 | 56.7 | 45.3 | 49.3 | ota extracted, capbank extracted |
+| 10 kHz gain change under a 500 kHz tone (dB) | -0.5 to 0.5 | -0.30 | -1.31 | -0.06 | ota extracted, capbank extracted |
+| 10 kHz THD with a 500 kHz tone (dBc) | at most -40 | -37.9 | -28.1 | -64.5 | ota extracted, capbank extracted |
+| supply current (uA) | at most 700 | 224.1 | no figure | no figure | ota extracted, capbank extracted |
+| buffer differential phase margin (deg) | at least 60 | 74.8 | 75.6 | 74.8 | ota extracted, capbank extracted |
+| buffer common-mode phase margin (deg) | at least 45 | 64.9 | 68.3 | 62.7 | ota extracted, capbank extracted |
+| core common-mode phase margin (deg) | at least 45 | 65.6 | 70.3 | 61.9 | ota extracted, capbank extracted |
+| beta-multiplier current after a 10 us ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
+| beta-multiplier current after a 1 ms ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
+| ota HD3, code 0 (dBc) | at most -47 | -54.5 | -47.6 | -59.8 | ota extracted |
+| ota second pole (MHz) | at least 40 | 56.8 | 41.4 | 65.8 | ota extracted |
+| ota DC gain (dB) | at least 60 | 66.8 | 66.0 | 64.4 | ota extracted |
+| ota excess phase at 92.7 kHz (deg) | -0.15 to 0.15 | -0.087 | -0.092 | -0.076 | ota extracted |
+| ota Gm against (30 + code) (%) | at most 1 | 0.26 | 0.91 | 0.69 | ota extracted |
+| model's trimmed code |  | 15 | 27 | 6 | ota extracted, capbank extracted |
+| model filter f3db at that code (kHz) |  | 99.86 | 99.86 | 100.37 | ota extracted, capbank extracted |
+| transistor filter f3db at that code (kHz) |  | 99.45 | 98.80 | 99.74 | ota extracted, capbank extracted |
+| model f3db error (%) | at most 3 | 0.42 | 1.07 | 0.62 | ota extracted, capbank extracted |
+
+Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, attenuation at 500 kHz of at least 57.0 dB, pole errors of 0.07 to 0.50% and a ring growth of 1.23 to 1.28, and THD over the samples is -47.7 to -54.1 dBc at code 0 and -48.5 to -56.8 dBc at code 31. The supply current is judged at tt only, at the tester's code (15). The passband gain is read from the ADC's held samples of one 10 kHz tone of 200 mVpp. The two-tone rows read the buffer output with a 500 kHz tone of the same level added. The counter's flow rows ran once, with no corner: 0 violations, a setup slack of 23.336 ns at the slow corner and a hold slack of 0.113 ns at the fast corner, both with a 5% derate.
+
+## Status
+
+| part | state | record |
+|---|---|---|
+| filter at the three corners and six mismatch samples | every locked row met with `ota` and `capbank` extracted; two project rows of the two-tone run open | the table above |
+| crossings of the specification's ranges | every row met except the `ota` DC gain at ff, 1.62 V, 125 C | doc/runs/crossings.md |
+| tester sequence in one transient | counts within one count of those started from an operating point at tt, ss_cold and ff_hot | doc/runs/sequence.md |
+| test-mode edge on the drawn cells | node B common mode within 30 mV of vcm at every corner and code | doc/runs/mode_change.md |
+| layout | `ota` (1.84 times its area budget) and `capbank` drawn, DRC clean and LVS matched; the other five leaves are simulated from their schematics | cells/ota/README.md, cells/capbank/README.md |
+| model | Verilog-A `ota` model within 3% of the transistors in f3db; long sweeps recorded | doc/runs/model-sweeps.md |
+| counter | routed by the kit's OpenROAD flow with positive slack at both corners | `flow` rows |
+
+The open rows are listed in signoff/pending, with their figures.
 
 ## Cells
 
@@ -35,63 +105,6 @@ The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 w
 
 Each leaf cell lives in `cells/NAME/` with the script that types out its schematic from a device table (`NAME.py`), the schematic and symbol it writes, and a short note. The drawn cells also keep the Magic script that draws them (`NAME.tcl`) and a picture of the layout, and `ota` keeps its Verilog-A model (`ota.va`). The tester procedure and the measurements are the Python package `kaupass/`.
 
-## Pins
-
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | analog in | from a 10 kohm source, common mode vdd/2 |
-| outp, outn | analog out | to the ADC sampling capacitors, common mode vdd/2 |
-| code4 ... code0 | digital in | stored trim code |
-| tm | digital in | test mode |
-| clk, rst_n, start | digital in | 16 MHz tester clock, reset, start of count |
-| sdo, done | digital out | count frame (start bit, 12-bit count MSB first, even parity), frame valid |
-
-## Results
-
-Every figure below comes from `.ci/run` on a clean clone of commit 65c40e4 on 2026-12-25, on 8 cores with an empty HOME, which ended with exit code 0 after 42 min 41 s. All three configurations ended in SIGNOFF PASS. The filter's spec check passed 29 of 29 items after 1,962 s, and its three planted faults were caught. `ota` and `capbank` were simulated extracted, every other cell from its schematic; the last column says which of the two drawn cells a row's runs held, read from the netlist of each run. In the model rows the model filter replaces the four `ota` cells, and the transistor filter it is compared with ran extracted. The supply current is judged at tt only. The figures are generated by `python3 tools/results_table.py build/signoff/kaupass`, and every row the two runs share is the same as in the run on 0580f15.
-
-| row | limit | tt | ss_cold | ff_hot | simulated with |
-|---|---|---|---|---|---|
-| trimmed code at 27 C |  | 15 | 28 | 4 | ota extracted, capbank extracted |
-| f3db at 27 C (kHz) | 95 to 105 | 99.45 | 98.78 | 99.85 | ota extracted, capbank extracted |
-| f3db at -40 C with the 27 C code (kHz) | 85 to 115 | 102.24 | 100.63 | 102.74 | ota extracted, capbank extracted |
-| f3db at 125 C with the 27 C code (kHz) | 85 to 115 | 93.94 | 94.01 | 94.42 | ota extracted, capbank extracted |
-| attenuation at 500 kHz, 125 C (dB) | at least 30 | 50.1 | 50.2 | 51.0 | ota extracted, capbank extracted |
-| output noise, 125 C (uVrms) | at most 120 | 96.0 | 89.7 | 101.6 | ota extracted, capbank extracted |
-| pole error, 27 C (%) | at most 2 | 0.40 | 0.17 | 0.49 | ota extracted, capbank extracted |
-| THD, code 0 (dBc) | at most -40 | -57.1 | -47.6 | -65.0 | ota extracted, capbank extracted |
-| THD, code 31 (dBc) | at most -40 | -62.8 | -53.2 | -71.4 | ota extracted, capbank extracted |
-| passband gain at 10 kHz, whole chain (dB) | -0.5 to 0.5 | -0.31 | -1.32 | -0.08 | ota extracted, capbank extracted |
-| 500 kHz rejection, whole chain (dB) | at least 30 | 56.7 | 45.3 | 49.3 | ota extracted, capbank extracted |
-| supply current (uA) | at most 700 | 222.1 | no figure | no figure | ota extracted, capbank extracted |
-| buffer differential phase margin (deg) | at least 60 | 74.8 | 75.6 | 74.8 | ota extracted, capbank extracted |
-| buffer common-mode phase margin (deg) | at least 45 | 64.9 | 68.3 | 62.7 | ota extracted, capbank extracted |
-| core common-mode phase margin (deg) | at least 45 | 61.0 | 64.4 | 58.7 | ota extracted, capbank extracted |
-| beta-multiplier current after a 10 us ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
-| beta-multiplier current after a 1 ms ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
-| ota HD3, code 0 (dBc) | at most -47 | -54.5 | -47.6 | -59.8 | ota extracted |
-| ota second pole (MHz) | at least 40 | 56.8 | 41.4 | 65.8 | ota extracted |
-| ota DC gain (dB) | at least 60 | 66.8 | 66.0 | 64.4 | ota extracted |
-| ota excess phase at 92.7 kHz (deg) | -0.15 to 0.15 | -0.087 | -0.092 | -0.076 | ota extracted |
-| ota Gm against (30 + code) (%) | at most 1 | 0.26 | 0.91 | 0.69 | ota extracted |
-| model's trimmed code |  | 15 | 27 | 6 | ota extracted, capbank extracted |
-| model filter f3db at that code (kHz) |  | 99.86 | 99.86 | 100.37 | ota extracted, capbank extracted |
-| transistor filter f3db at that code (kHz) |  | 99.45 | 98.80 | 99.74 | ota extracted, capbank extracted |
-| model f3db error (%) | at most 3 | 0.42 | 1.07 | 0.62 | ota extracted, capbank extracted |
-
-The counter's flow rows ran once, with no corner: 0 violations, a setup slack of 23.336 ns at the slow corner and a hold slack of 0.113 ns at the fast corner, both with a 5% derate.
-
-Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, attenuation at 500 kHz of at least 57.0 dB and pole errors of 0.07 to 0.50%, and THD at codes 0 and 31 passes its row in every sample. The whole chain's passband gain is judged at tt only (row function_typical); at ss_cold it is -1.32 dB, which no row holds. The counter's testbench and reset test are the `logic` rows.
-
-## Model
-
-`cells/ota/ota.va` is a Verilog-A model of the `ota` cell, compiled by OpenVAF, with the code law, the test slice, the output admittance, one pole and a cubic term (cells/ota/README.md, Model). The `model` bench fits its parameters at each corner from one transistor `ota` on its own bias, builds the biquad from four model cells on the extracted capacitor bank, trims it by the tester procedure on the model's own counts, and compares its f3db with one transistor AC of the whole filter at that code (design review R17). The three runs took 3.0 run-minutes in the CI run above. The long records run on the model, outside CI, by `make model-sweeps` (doc/runs/model-sweeps.md), and the datasheet (doc/datasheet.md) draws its curves from them.
-
-## Counter flow
-
-`osc_counter` goes through the kit's stock OpenROAD flow for sky130hd by `flow/run.sh`, from the same RTL file that the testbenches read. `benches/flow.sh` runs it and times the routed counter at the slow corner (ss_100C_1v60) for setup and at the fast corner (ff_n40C_1v95) for hold, one corner at a time, with a 5% derate, and counts DRC, antenna, slew, capacitance and fanout violations. The flow's reports stay in build/flow/. The counter has 325 cells, and the bench took 2 min 38 s on 2 cores (`taskset -c 0,1`, once, on the tree of f815f49).
-
 ## Planted faults
 
 Each is a patch in tests/faults/ that signoff applies to a copy of the project before it builds and runs the row the fault must fail.
@@ -105,76 +118,39 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project b
 
 With `ota_bit1_gate` the model's fit takes in the lower Gm at code 14 (6.67 against 6.97 uS at tt) and carries it to every code by (30 + code), which the slice no longer follows, so the model trims to a code where the transistor filter is 4 to 8% off. At ss_cold the model's code, 30, holds both bit0 and bit1 and the error is 0.3%.
 
-## Layout
-
-`ota` and `capbank` are drawn by Magic scripts beside their schematics (`make layouts` writes build/layout/NAME.gds), and each has a configuration of its own, `signoff/ota.toml` and `signoff/capbank.toml`, with zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, and one row on the extracted cell. The filter's benches simulate both cells extracted, with capacitance only. The `ota` netlist has its couplings to quiet nets and those under 0.5 fF lumped to vss (`tools/reduce_parasitics.py`), which keeps every net's capacitance and cuts the cost of a time point by a third (doc/failures/ci-time-out.md).
-
-| cell | size (um) | area (um2) | budget (um2) | |
-|---|---|---|---|---|
-| `ota` | 223.1 x 329.7 | 73,566 | 40,000 | 1.84 times the budget |
-| `capbank` | 172.7 x 149.6 | 25,844 | 30,000 | within |
-
-The areas are the `area_um2` figures of `signoff run signoff/ota.toml` and `signoff/capbank.toml` in the run above. A rework of the `ota` script that met the R18 placement in 56,170 um2 was not taken, because the filter's runs failed with it for a cause not yet found (doc/failures/ota-layout-rework-runs.md).
-
-![ota layout](cells/ota/ota.png) ![capbank layout](cells/capbank/capbank.png)
-
 ## Sign-off cost
 
-The decks of the two runs spent the following, from the `rusage` of each deck (`python3 tools/cost_table.py build/signoff/kaupass`). Both ran the same decks of the unchanged benches with the same time points and Newton iterations.
+The decks of the filter's sign-off in the run above spent the following, from the `rusage` of each deck (`python3 tools/cost_table.py build/signoff/kaupass`). Time points and Newton iterations do not depend on the machine's speed, which has varied by up to two times between days (doc/runs/ci-history.md).
 
-| bench | runs | decks | time points | Newton iterations | run minutes, 0580f15 | run minutes, 65c40e4 |
-|---|---|---|---|---|---|---|
-| flow | 1 | no ngspice deck | | | | |
-| function | 3 | 12 | 120438 | 324517 | 16.0 | 30.1 |
-| idd | 1 | 1 | 10876 | 29951 | 1.5 | 3.1 |
-| logic | 1 | no ngspice deck | | | | |
-| model | 3 | 17 | 40129 | 80237 | | 3.0 |
-| ota | 3 | 3 | 12024 | 24043 | 2.9 | 4.6 |
-| stability | 3 | 3 | 0 | 0 | 1.9 | 3.3 |
-| startup | 3 | 3 | 16136 | 40894 | 6.3 | 10.0 |
-| thd | 18 | 18 | 159001 | 440433 | 21.7 | 45.0 |
-| trim | 15 | 66 | 376922 | 1026307 | 65.1 | 134.4 |
-| total | 51 | 123 | 735526 | 1966382 | 115.5 | 233.4 |
+| bench | runs | decks | time points | Newton iterations | run minutes |
+|---|---|---|---|---|---|
+| flow | 1 | no ngspice deck |  |  |  |
+| function | 3 | 12 | 158,554 | 427,275 | 25.8 |
+| idd | 1 | 4 | 25,908 | 70,443 | 3.4 |
+| logic | 1 | no ngspice deck |  |  |  |
+| model | 3 | 17 | 40,129 | 80,237 | 2.3 |
+| ota | 3 | 3 | 12,024 | 24,043 | 3.1 |
+| stability | 3 | 3 | 0 | 0 | 2.7 |
+| startup | 3 | 3 | 16,136 | 40,894 | 6.9 |
+| thd | 18 | 18 | 167,019 | 463,362 | 23.7 |
+| trim | 9 | 48 | 243,424 | 665,091 | 44.2 |
+| total | 45 | 108 | 663,194 | 1,771,345 | 112.2 |
 
-The model bench and the flow add 3.0 run-minutes and 2.8 minutes of wall time. The run on 65c40e4 took twice the run-minutes of the one on 0580f15 for the same work, so it took 42 minutes where the aim is 30; the run on 468cdb7, with the same decks, took 26 minutes. For its first 25 minutes up to two other ngspice runs shared the machine. The machine itself also ran slower that day: right after the CI run, with only one other ngspice run beside it, `signoff sim signoff/kaupass.toml idd --corner tt` took 161 s of ngspice time for the deck that took 90 s in the run on 0580f15, with the same netlist and time points. Why the machine's speed changes was not traced.
+The trim bench used to run each corner's part at 27, -40 and 125 C as three trims. It now trims once at 27 C and measures the same part at the three temperatures:
+
+| trim bench | runs | decks | time points | Newton iterations | run minutes |
+|---|---|---|---|---|---|
+| before, CI run on 0580f15 | 15 | 66 | 376,922 | 1,026,307 | 65.1 |
+| after, CI run on b9ea1be | 9 | 48 | 243,424 | 665,091 | 44.2 |
+
+Every deck that starts from an operating point now settles it by 100 us of transient, which costs about 11 s of a count transient. The function bench runs a single tone and then both tones in one transient, 312 us against 193 us, and the idd bench trims first to find the tester's code.
 
 | machine | commit | whole `.ci/run` | of which the filter's spec check | verdict |
 |---|---|---|---|---|
-| 8 cores | 0580f15 | 20 min 10 s | 985 s | SIGNOFF OPEN, exit 0 |
-| 8 cores | 4b65771 | 30 min 34 s | 1,507 s | SIGNOFF OPEN, exit 0 |
-| 2 cores (`taskset -c 0,1`) | 0048d54 | 60 min 56 s | 3,229 s | SIGNOFF OPEN, exit 0 |
-| 8 cores | 6c5e151 | 18 min 52 s | 920 s | SIGNOFF OPEN, exit 0 |
-| 8 cores | cdf0dd4 | 24 min 2 s | 1,195 s | SIGNOFF OPEN, exit 0 |
-| 8 cores | 65c40e4 | 42 min 41 s | 1,962 s | SIGNOFF PASS, exit 0 |
-| 2 cores (`taskset -c 0,1`) | fddeb1c | 106 min 1 s | 5,832 s | SIGNOFF PASS, exit 0 |
-| 8 cores | 468cdb7 | 26 min 21 s | 1,203 s | SIGNOFF PASS, exit 0 |
+| 8 cores | b9ea1be | 23 min 22 s | 1,050 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 2 cores (`taskset -c 0,1`) | b9ea1be | @@TWOCORE@@ | @@TWOCORESPEC@@ | @@TWOCOREVERDICT@@ |
 
-All eight ran on clean clones with an empty HOME. The last, on 468cdb7 (fddeb1c with README and plot-script changes), gave the same figures in every row of the results table, spent 140.1 run-minutes (model 2.3) and ran with no other simulation beside it. On 65c40e4 the model, the flow and the model fault came in, and the three configurations ended in SIGNOFF PASS; on the earlier commits the model and flow rows were pending. fddeb1c differs from 65c40e4 in the model fit's check that its phase measure ran, in signoff/pending and in docs. Its two-core run gave the same figures as the 8-core run on 65c40e4 in every row of the results table, spent 189.8 run-minutes against 106.4 on 0048d54 for the same time points of the unchanged benches, and ran with no other simulation beside it; it took 106 minutes, over the 100 that a two-core machine should take. cdf0dd4 moves the biquad's polynomials into one helper, with fits bit-identical on 17 AC runs, and gave the same figures as 0580f15 in every row of the results table. 0048d54 differs from 0580f15 in a comment of the start-up deck only, and 6c5e151 from 0048d54 in docs and in the recipe of `make reference-counts`, which CI does not run; 6c5e151 gave the same figures as 0580f15 in every row of the results table. On 0048d54 the two-core run gave the same figures as the 8-core run in every row of the results table, spent 106.4 run-minutes, and had one other run of ngspice beside it on a third core. The run on 4b65771 had the same trim and THD decks, with the same time points and Newton iterations, and spent 47% more run-minutes on them (96.2 and 31.7 against 65.1 and 21.7). The same decks ran that much slower on the same machine; the cause was not traced, and no change of the project's explains it. Between 4b65771 and 0580f15 the function bench's ADC load starts sampling 10 us before the record instead of through the settling from power-up (a third fewer time points), and the biquad fit of the tests takes a third of its time. The fixes that brought the cost down from 408 run-minutes are described in doc/failures/ci-time-out.md.
-
-## Runs outside CI
-
-| make target | configuration | what it records |
-|---|---|---|
-| `make crossings` | runs/crossings.toml | each block's shortest bench at the eight crossings of the specification's ranges (doc/runs/crossings.md) |
-| `make reference-counts` | runs/reference_count.toml | the fit counts of the trim bench against the same counts stepped at most 2 ns inside the windows, design review R16 (doc/runs/reference-counts.md) |
-| `make mode-change` | runs/mode_change.toml | node B's common mode and the control voltages of its loops across the tm edge (doc/runs/mode_change.md) |
-| `make model-sweeps` | runs/model_sweeps.toml | on the model, f3db at every code from -40 to 125 C, THD against amplitude at every code and the stop-band; the transistor THD check at 300 mVpp and the datasheet's transistor curves (doc/runs/model-sweeps.md, tables in doc/runs/model/) |
-| `make datasheet-plots` | | the datasheet's curves in doc/plots/, from the records of `make model-sweeps` |
-
-## Known weaknesses
-
-- The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 asks for the devices beside their pair. A rework that met both in part stopped the filter's runs for a cause not yet found (doc/failures/ota-layout-rework-runs.md).
-- With the core drawn, ngspice finds the filter's operating point at ss, 1.62 V and for some mismatch draws only by a pseudo-transient (`optran`), which the AC and noise deck now uses (doc/failures/small-signal-operating-point.md). The THD deck still starts from a plain `op`, and signoff noted that its operating points at tt, mismatch sample 6, both codes, converged only by ngspice's transient fallback (CI run on 0580f15); their THD of -48.4 and -49.4 dBc lies among the other samples'.
-- The bias start-up deck needs Newton's node tolerance at 100 uV: with the default 1 uV its steps fell to tens of picoseconds while a supply was below about 0.35 V and it stalled at tt and at the fast crossings. Why the nfet model's internal body nodes in the `ota` tails do not meet 1 uV there was not traced (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
-- The whole chain's passband gain is -1.32 dB at ss_cold (code 28), against -0.31 dB at tt; the specification judges it at tt only.
-- At the crossings, the `ota` DC gain falls to 52.4 dB at ff, 1.62 V, 125 C (row 60 dB, doc/runs/crossings.md), where the folded cascode runs out of headroom. Of three recorded attempts (doc/failures/ota-gain-low-supply-hot.md), the third, a regular-Vt `cp` diode with fold sources 1.75 times wider, gives 60.8 dB there on the schematic with every `ota` row met at the three corners. Drawn and extracted, it gives 60.8 dB at the crossing with every other `ota` row met, but its second pole at ss_cold falls to 39.56 MHz against the 40 MHz row, so it was not taken. The row is on the pending list.
-- THD at ss_cold, code 0, is -47.6 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. The `ota` HD3 at ss_cold sits at -47.6 dBc against -47 dBc.
-- The swap lags by 3.8 ns at ss_cold and the slow crossings at code 31, against the 3 ns it was sized for. No row holds it.
-- The comparator's total threshold is about 4.2 mV at 3 sigma against the 3 mV of the plan. The degenerated DDA pairs of the buffer nearly double its output noise (41 uVrms against 22.6) and hold its GBW at 4.9 to 8.5 MHz over the crossings, against the plan's 10 MHz.
-- The power-up boost trips on a 4:1 current ratio between a detector and its pull-up; its trip point over mismatch has not been run.
-- The model has a cubic term only, so its THD curve holds up to 200 mVpp at ss_cold. Above that the transistor filter clips (-23.4 dBc at 300 mVpp, code 0, against the model's -38.3 dBc), because the degenerated slices steer their whole tail current at about 150 mV peak there (doc/failures/model-thd-above-200mvpp.md).
-- Beyond the zero the stop-band is held at about 30 dB by the biquad's own floor, 29.9 dB at the least between 500 kHz and 2.5 MHz on the model (doc/runs/model-sweeps.md). The specification's attenuation row is judged at 500 kHz only.
-- The counter's hold slack at the fast corner is 0.113 ns, on the synchroniser's first flop into its second.
+Both ran on clean clones with an empty HOME, one after the other, with no other simulation beside them. The CI runs of earlier commits are in doc/runs/ci-history.md.
 
 ## Use
 
@@ -187,4 +163,35 @@ make signoff    # installs the Python packages, builds the netlists, layouts, mo
 make test       # installs the Python packages and runs the tests of the package
 ```
 
-`signoff sim signoff/kaupass.toml BENCH --corner tt` runs one bench at one corner while designing. CI (`.ci/run`) installs the system packages too, then runs both.
+The Python packages go into a virtual environment in build/venv, since a Debian python3 refuses pip installs into itself (on Debian, `apt-get install python3-venv` first; `.ci/run` does). `make` puts build/venv/bin first on the PATH, so the benches run with its python3. Before running `signoff sim signoff/kaupass.toml BENCH --corner tt` by hand, which runs one bench at one corner while designing, put it on the PATH with `. build/venv/bin/activate`. CI (`.ci/run`) installs the system packages, then runs both commands' work.
+
+## Runs outside CI
+
+| make target | configuration | what it records |
+|---|---|---|
+| `make crossings` | runs/crossings.toml | each block's shortest bench at the crossings of the specification's ranges (doc/runs/crossings.md) |
+| `make sequence` | runs/sequence.toml | the tester's whole sequence in one transient at tt, ss_cold and ff_hot (doc/runs/sequence.md) |
+| `make mode-change` | runs/mode_change.toml | node B's common mode and the control voltages of its loops across the tm edge (doc/runs/mode_change.md) |
+| `make reference-counts` | runs/reference_count.toml | the trim bench's fit counts against a run stepped at most 2 ns inside the windows (doc/runs/reference-counts.md) |
+| `make model-sweeps` | runs/model_sweeps.toml | the model's long records and the datasheet's transistor curves (doc/runs/model-sweeps.md) |
+| `make datasheet-plots` | | the datasheet's curves in doc/plots/, from the records of `make model-sweeps` |
+
+## Documents
+
+- doc/datasheet.md: the datasheet, with its curves and the test-mode sequence
+- doc/design_review.rst: the failing cases found in the plan and in the drawn filter, with the test or run that covers each
+- doc/failures/: one note for each design failure, with its cause and fix
+- doc/runs/: the records of the runs outside CI, and doc/runs/ci-history.md with the CI runs and costs of earlier commits
+- cells/NAME/README.md: each cell's design, bias and results; kaupass/README.md: the tester procedure and the measurements
+
+## Known weaknesses
+
+- A 500 kHz tone of the in-band amplitude compresses G_in, because its linear range follows a PTAT tail current. The 10 kHz gain falls by 1.31 dB at ss_cold, and the 10 kHz THD with the tone present is -37.9 dBc at tt and -28.1 dBc at ss_cold, so the project rows `function_compression` and `function_thd_two_tone` are open (doc/failures/stopband-tone-compression.md).
+- The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 asks for the devices beside their pair (doc/failures/ota-layout-rework-runs.md). Its guard rings are tied to their rails by local interconnect and substrate only (design review R21).
+- At ff, 1.62 V, 125 C the `ota` DC gain falls to 52.4 dB against 60 dB, where the folded cascode runs out of headroom. Three attempts are recorded (doc/failures/ota-gain-low-supply-hot.md), and the row is on the pending list. THD at that crossing is -62.0 and -67.0 dBc at codes 0 and 31.
+- With every cell from its schematic, the core common-mode loop of node A reads 40.5 degrees at tt, code 31, against 65.6 degrees with the extracted `ota`, which the sign-off simulates. The difference has not been traced (doc/failures/core-cm-margin-wrap.md).
+- The bias start-up deck needs Newton's node tolerance at 100 uV (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
+- THD at ss_cold, code 0, is -47.6 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. Above 200 mVpp the transistor filter clips at ss_cold (-23.4 dBc at 300 mVpp), and the model, with a cubic term only, does not follow it (doc/failures/model-thd-above-200mvpp.md).
+- The swap lags by 3.8 ns at the slow and cold crossings at code 31, against the 3 ns it was sized for. The comparator's total threshold is about 4.2 mV at 3 sigma against the plan's 3 mV. The buffer's GBW is 4.9 to 8.5 MHz over the crossings, against the plan's 10 MHz. No row holds these.
+- Beyond the zero the stop band is held at about 30 dB by the biquad's own floor, 29.9 dB at the least between 500 kHz and 2.5 MHz on the model (doc/runs/model-sweeps.md).
+- The counter's hold slack at the fast corner is 0.113 ns, on the synchroniser's first flop into its second.

@@ -85,11 +85,11 @@ The trim runs at 27 C with each corner's process, supply and passives, and the r
 
 ## Electrical characteristics
 
-The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The circuit has not changed between commits 0580f15, f815f49, 91ae993 and 65c40e4.
+The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The circuit has not changed between commits 0580f15, f815f49, 91ae993, 65c40e4 and b9ea1be. On b9ea1be the benches changed: the passband gain is read from held samples, the two-tone rows and the ring growth row were added, idd runs at the tester's code and the core common-mode margins are measured by a loop break at the DDA sense gates. Every other figure of the CI run on b9ea1be equals that of 65c40e4.
 
 | run | command | commit | date |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF PASS on every configuration, exit code 0 | 65c40e4 | 2026-12-25 |
+| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF PASS on `ota` and `capbank`, SIGNOFF OPEN on the filter with the two open two-tone rows, exit code 0 | b9ea1be | 2026-12-25 |
 | model | `signoff sim signoff/kaupass.toml model --corner C` at each corner | f815f49 | 2026-12-25 |
 | sweeps | `make model-sweeps` (record Model sweeps) | f815f49 and 91ae993 | 2026-12-25 |
 | flow | `signoff sim signoff/kaupass.toml flow`, rows met | tree of f815f49 | 2026-12-25 |
@@ -109,17 +109,20 @@ Minimum and maximum are the extremes over tt, ss_cold and ff_hot, and typical is
 | f3db, untrimmed | tt, code 31 | | 134.62 | | kHz | | sweeps | extracted |
 | attenuation at 500 kHz against 1 kHz | 125 C, 27 C code | 50.1 | 50.1 | 51.0 | dB | at least 30 | CI | extracted |
 | 500 kHz rejection, whole chain | two tones, into the ADC load | 45.3 | 56.7 | 56.7 | dB | at least 30 | CI | extracted |
-| passband gain at 10 kHz, whole chain | into the ADC load | -1.32 | -0.31 | -0.08 | dB | -0.5 to 0.5, at tt | CI | extracted |
+| passband gain at 10 kHz, whole chain | one tone of 200 mVpp, ADC held samples | -0.014 | -0.006 | -0.006 | dB | -0.5 to 0.5 | CI | extracted |
+| 10 kHz gain change under a 500 kHz tone | 200 mVpp each at the source, buffer output | -1.31 | -0.30 | -0.06 | dB | -0.5 to 0.5 (project row, open) | CI | extracted |
+| 10 kHz THD with a 500 kHz tone | 200 mVpp each at the source, buffer output | -64.5 | -37.9 | -28.1 | dBc | at most -40 (project row, open) | CI | extracted |
 | output noise, 100 Hz to 200 kHz | 125 C, 27 C code | 89.7 | 96.0 | 101.6 | uVrms | at most 120 | CI | extracted |
 | output noise, 100 Hz to 200 kHz | tt, code 14 | | 81.8 | | uVrms | | sweeps | extracted |
 | pole error, count against AC pole | 27 C | 0.17 | 0.40 | 0.49 | % | at most 2 | CI | extracted |
 | THD, 200 mVpp at 10 kHz | code 0 | -65.0 | -57.1 | -47.6 | dBc | at most -40, stretch -50 | CI | extracted |
 | THD, 200 mVpp at 10 kHz | code 31 | -71.4 | -62.8 | -53.2 | dBc | at most -40, stretch -50 | CI | extracted |
 | THD, 300 mVpp at 10 kHz | code 0 | -57.8 | -48.2 | -23.4 | dBc | | sweeps | extracted |
-| supply current | tt | | 222.1 | | uA | at most 700, at tt | CI | extracted |
+| supply current | tt, tester's code 15 | | 224.1 | | uA | at most 700, at tt | CI | extracted |
 | buffer differential phase margin | 2 pF load | 74.8 | 74.8 | 75.6 | deg | at least 60 | CI | extracted |
 | buffer common-mode phase margin | 2 pF load | 62.7 | 64.9 | 68.3 | deg | at least 45 | CI | extracted |
-| core common-mode phase margin | both integrator nodes | 58.7 | 61.0 | 64.4 | deg | at least 45 | CI | extracted |
+| core common-mode phase margin | both integrator nodes, codes 0 and 31 | 61.9 | 65.6 | 70.3 | deg | at least 45 | CI | extracted |
+| test-mode ring growth over the count | tester's code, 27 C | 1.16 | 1.25 | 1.39 | | 1 to 1.5 (project row) | CI | extracted |
 | beta-multiplier current | 50 us after a 10 us ramp | 2.86 | 3.97 | 5.69 | uA | at least 1 | CI | ota extracted |
 | beta-multiplier current | 50 us after a 1 ms ramp | 2.86 | 3.97 | 5.69 | uA | at least 1 | CI | ota extracted |
 | ota HD3 | code 0, 100 mV peak | -59.8 | -54.5 | -47.6 | dBc | at most -47 | CI | ota extracted |
@@ -156,6 +159,8 @@ Each count follows the same sequence:
 3. start rises at the first falling clk edge after the kick.
 4. The counter counts clk from the second to the tenth synchronised rising edge of `osc`, which is eight ring periods. The first edge is skipped because it can fall inside the kick.
 5. The frame is shifted out on sdo while done is high, and tm is lowered 1 us after the count window.
+
+The whole sequence, power-up, counts at codes 6 and 25 and at the check code, tm falling and then a 10 kHz tone at the stored code, was run as one transient at tt, ss_cold and ff_hot with the drawn cells. Its counts lie within one count of counts started from an operating point, and it stores the same code (`make sequence` on 4b10d5f, doc/runs/sequence.md).
 
 If the tenth edge has not arrived after 4095 clocks, the counter sends the saturated count 4095, which is never converted. The ring frequency is
 
@@ -303,7 +308,7 @@ Stretch rows and figures that the specification does not hold:
 
 - THD at ss_cold, code 0, is -47.6 dBc against the stretch of -50 dBc. The row of -40 dBc is met. The ota HD3 there is -47.6 dBc against -47 dBc.
 - At 300 mVpp, code 0, the transistor THD at ss_cold is -23.4 dBc, where the model gives -38.3 dBc and where tt and ff_hot read -48.2 and -57.8 dBc (sweeps). The integrators clip there (note Model THD above 200 mVpp at ss_cold), so the filter has no margin above 200 mVpp at ss_cold.
-- The whole chain's passband gain is -1.32 dB at ss_cold (code 28), against -0.31 dB at tt. The specification judges it at tt only.
+- A 500 kHz tone of the in-band amplitude compresses G_in: with 200 mVpp of each tone at the source the 10 kHz gain falls by 1.31 dB at ss_cold, and the 10 kHz THD is -37.9 dBc at tt and -28.1 dBc at ss_cold. The passband gain of one tone is within 0.015 dB of 0 dB at every corner.
 - The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 estimated 13 fF. A rework that put them beside their pair and reached 56,170 um2 was not taken, because the filter's runs failed with it for a cause not yet found.
 - The swap lags by 3.8 ns at ss_cold, code 31, against the 3 ns it was sized for.
 - The comparator's threshold with offset is about 4.2 mV at 3 sigma against the 3 mV of the plan.
