@@ -163,7 +163,7 @@ make signoff    # installs the Python packages, builds the netlists, layouts, mo
 make test       # installs the Python packages and runs the tests of the package
 ```
 
-The Python packages go into a virtual environment in build/venv, since a Debian python3 refuses pip installs into itself (on Debian, `apt-get install python3-venv` first; `.ci/run` does). `make` puts build/venv/bin first on the PATH, so the benches run with its python3. Before running `signoff sim signoff/kaupass.toml BENCH --corner tt` by hand, which runs one bench at one corner while designing, put it on the PATH with `. build/venv/bin/activate`. CI (`.ci/run`) installs the system packages, then runs both commands' work.
+The Python packages go into a virtual environment in build/venv, since a Debian python3 refuses pip installs into itself (on Debian, `apt-get install python3-venv` first; `.ci/run` does). `make` puts build/venv/bin first on the PATH, so the benches run with its python3. The environment is made from the first python3 on the PATH, or from `SYSTEM_PYTHON=...`. On a clean clone of 8caf743, `make test SYSTEM_PYTHON=/usr/bin/python3` with Debian's Python 3.13, which refuses pip installs into itself, built the environment and passed the 400 tests. Before running `signoff sim signoff/kaupass.toml BENCH --corner tt` by hand, which runs one bench at one corner while designing, put it on the PATH with `. build/venv/bin/activate`. CI (`.ci/run`) installs the system packages, then runs both commands' work.
 
 ## Runs outside CI
 

@@ -73,6 +73,8 @@ From `benches/ota.sp` (held outputs for Gm, HD3 and the code law, 6 pF floating 
 | vn_int_uv (input, 100 Hz to 200 kHz) | 50.2 | 45.7 | 56.5 |
 | pm_core_cm_deg (both loops of a node, codes 0 and 31) | 60.1 | 63.6 | 57.8 |
 
+The pm_core_cm_deg line was measured by the earlier stability deck, which drove the DDA reference gates and folded the phase into 0 to 360 degrees. The bench now breaks each loop at the DDA sense gates and gives 65.6, 70.3 and 61.9 degrees on the extracted cell (doc/failures/core-cm-margin-wrap.md).
+
 HD3 is taken from the output current of a 10 kHz transient with the outputs held at vcm by 0 V sources (a Fourier sum over the second period). The code law compares Gm at 1 kHz at every code with (30 + code)/44 of the code-14 value.
 
 At ss_cold with the input common mode at 0.76 V, the lvt Vgs is 0.54 V and the tail stack has 0.24 V, of which the top device takes 0.17 V against a saturation voltage of 0.04 V. The fold sources keep 0.34 V against 0.17 V. At ff_hot the fold sources have 0.66 V against 0.41 V at code 14.
