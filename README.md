@@ -80,7 +80,7 @@ Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, 
 | part | state | record |
 |---|---|---|
 | filter at the three corners and six mismatch samples | every locked row met with `ota` and `capbank` extracted; two project rows of the two-tone run open | the table above |
-| crossings of the specification's ranges | every row met except the `ota` DC gain at ff, 1.62 V, 125 C | doc/runs/crossings.md |
+| crossings of the specification's ranges | every row met except the `ota` DC gain at ff, 1.62 V, 125 C; trim, THD and stability run again on this review's benches | doc/runs/crossings.md |
 | tester sequence in one transient | counts within one count of those started from an operating point at tt, ss_cold and ff_hot | doc/runs/sequence.md |
 | test-mode edge on the drawn cells | node B common mode within 30 mV of vcm at every corner and code | doc/runs/mode_change.md |
 | layout | `ota` (1.84 times its area budget) and `capbank` drawn, DRC clean and LVS matched; the other five leaves are simulated from their schematics | cells/ota/README.md, cells/capbank/README.md |
@@ -148,9 +148,9 @@ Every deck that starts from an operating point now settles it by 100 us of trans
 | machine | commit | whole `.ci/run` | of which the filter's spec check | verdict |
 |---|---|---|---|---|
 | 8 cores | b9ea1be | 23 min 22 s | 1,050 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
-| 2 cores (`taskset -c 0,1`) | b9ea1be | @@TWOCORE@@ | @@TWOCORESPEC@@ | @@TWOCOREVERDICT@@ |
+| 2 cores (`taskset -c 0,1`) | b9ea1be | 61 min 4 s | 3,253 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
 
-Both ran on clean clones with an empty HOME, one after the other, with no other simulation beside them. The CI runs of earlier commits are in doc/runs/ci-history.md.
+Both ran on clean clones with an empty HOME, one after the other, with no other simulation beside them. The 2-core run gave the same figures in every row of the results table and spent 104.9 run-minutes. The CI runs of earlier commits are in doc/runs/ci-history.md.
 
 ## Use
 

@@ -19,7 +19,7 @@ The target runs `signoff sim runs/crossings.toml BENCH --corner C` for the trim 
 
 The trim and THD figures below are from `make crossings CROSSING_BENCHES= CROSSING_JOBS=3` on commit 37521ce on 2026-12-25, in a clean checkout of that commit. Two of its trim runs (ff_low_1v62_27 and ss_low_1v62_27) failed, because their count decks at 125 C settled with node A 29.5 and 26.7 mV above vcm, beyond the 25 mV that the operating-point check then allowed. They were run again by `make crossings CROSSING_BENCHES= THD_CROSSINGS= TRIM_CROSSINGS="ff_low_1v62_27 ss_low_1v62_27"` on commit a5d0e7a, which allows 100 mV and changes nothing else. The four trim runs spent 39.1 run-minutes. The THD run on 37521ce read its samples with the post script of that commit, which did not yet check how the operating point was found; the deck settled it by `optran`.
 
-The block bench figures further down are older. They ran on commit 8126805 on 2026-12-25, on six cores beside a CI run; three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran. The eight start-up runs were run again on commit e9825dc on 2026-12-25, by `make crossings CROSSING_BENCHES=startup`, after the fix of doc/failures/startup-deck-stall.md; the start-up column gives those runs.
+The stability column is from `make crossings CROSSING_BENCHES=stability TRIM_CROSSINGS= THD_CROSSINGS=` on commit 31338a1 on 2026-12-25, in a clean checkout, with the core common-mode loops broken at the DDA sense gates (doc/failures/core-cm-margin-wrap.md). The other block bench figures further down are older. They ran on commit 8126805 on 2026-12-25, on six cores beside a CI run; three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran. The eight start-up runs were run again on commit e9825dc on 2026-12-25, by `make crossings CROSSING_BENCHES=startup`, after the fix of doc/failures/startup-deck-stall.md; the start-up column gives those runs.
 
 ## Results
 
@@ -68,14 +68,14 @@ Bias start-up, stability, comparator and buffer:
 
 | crossing | beta-multiplier current, 10 us / 1 ms ramp (uA) | buffer PM DM / CM (deg) | core CM PM (deg) | comparator frequency (kHz) / threshold (mV) | buffer GBW (MHz) / settling (ns) |
 |---|---|---|---|---|---|
-| ss_high_1v62_m40 | 2.86 / 2.86 | 75.6 / 68.3 | 64.5 | 92.73 / 0.89 | 5.75 / 136 |
-| ss_high_1v62_27 | 3.40 / 3.40 | 75.6 / 67.6 | 62.9 | 92.72 / 1.02 | 5.40 / 141 |
-| ff_low_1v62_125 | 5.39 / 5.39 | 73.9 / 62.6 | 59.8 | 92.73 / 2.20 | 6.94 / 100 |
-| ff_low_1v62_27 | 4.43 / 4.43 | 72.6 / 61.6 | 59.8 | 92.73 / 1.35 | 7.79 / 91 |
-| ss_low_1v62_m40 | 3.85 / 3.85 | 73.9 / 65.7 | 63.2 | 92.73 / 0.89 | 8.52 / 92 |
-| ss_low_1v62_27 | 4.55 / 4.55 | 73.4 / 64.6 | 61.6 | 92.73 / 1.01 | 7.97 / 93 |
-| ff_high_1v98_125 | 4.28 / 4.28 | 77.4 / 67.2 | 60.3 | 92.73 / 1.99 | 4.87 / 146 |
-| ff_high_1v98_27 | 3.55 / 3.55 | 76.3 / 65.9 | 60.6 | 92.73 / 1.44 | 5.48 / 130 |
+| ss_high_1v62_m40 | 2.86 / 2.86 | 75.6 / 68.3 | 70.3 | 92.73 / 0.89 | 5.75 / 136 |
+| ss_high_1v62_27 | 3.40 / 3.40 | 75.6 / 67.6 | 67.6 | 92.72 / 1.02 | 5.40 / 141 |
+| ff_low_1v62_125 | 5.39 / 5.39 | 73.9 / 62.6 | 63.4 | 92.73 / 2.20 | 6.94 / 100 |
+| ff_low_1v62_27 | 4.43 / 4.43 | 72.6 / 61.6 | 63.6 | 92.73 / 1.35 | 7.79 / 91 |
+| ss_low_1v62_m40 | 3.85 / 3.85 | 73.9 / 65.7 | 68.7 | 92.73 / 0.89 | 8.52 / 92 |
+| ss_low_1v62_27 | 4.55 / 4.55 | 73.4 / 64.6 | 66.1 | 92.73 / 1.01 | 7.97 / 93 |
+| ff_high_1v98_125 | 4.28 / 4.28 | 77.4 / 67.2 | 63.4 | 92.73 / 1.99 | 4.87 / 146 |
+| ff_high_1v98_27 | 3.55 / 3.55 | 76.3 / 65.9 | 64.6 | 92.73 / 1.44 | 5.48 / 130 |
 
 ## What the figures show
 
@@ -86,6 +86,7 @@ Bias start-up, stability, comparator and buffer:
 - At ss, 1.62 V, res and cap high the AC and noise deck first failed at both temperatures: its operating point was not found (doc/failures/small-signal-operating-point.md). The sign-off's ss_cold corner is the same crossing at -40 C and failed the same way in a CI run. The deck now settles its operating point by 100 us of transient at full supply, and every other deck of the filter that starts from an operating point does the same.
 - The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The cause is the folded cascode's headroom at 1.62 V and 125 C: the PMOS cascode has 48 mV above its saturation voltage and the sink stack 60 mV. Rebalancing the cascode biases reached 58.5 dB at best (doc/failures/ota-gain-low-supply-hot.md). The row is on the pending list.
 - The bias start-up bench first did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C. Its steps fell to tens of picoseconds while a supply was below about 0.35 V, cut by Newton's 1 uV node tolerance (doc/failures/startup-deck-stall.md). With the deck's tolerance at 100 uV the start-up runs at all eight crossings were run again, and the beta-multiplier starts at each of them.
+- The core common-mode loops, broken at the DDA sense gates, keep 63.4 to 70.3 degrees at every crossing, and the buffer's loops at least 72.6 and 61.6 degrees.
 - The swap lag at code 31 reaches 3.8 ns at the slow and cold crossings, against the 3 ns that the swap was sized for. No row holds it.
 - The buffer's GBW is 4.9 to 8.5 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 146 ns.
 - The comparator squares the ring at its own frequency everywhere, with a trip point of 0.9 to 2.2 mV.
