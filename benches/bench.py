@@ -388,15 +388,21 @@ def _count(corner, name, code, temp, window, power_up, reference):
     run(corner, deck(corner, name, lines, temp))
     wave = table(corner, name + ".txt", ["clk", "sdo", "done", "node", "tm", "osc"])
     wave["op"] = None if power_up else settled(corner, name)
+    return (code, window_count(wave, start, end, code, corner.vdd), start, end), wave
+
+
+def window_count(wave, start, end, code, vdd):
+    """The count framed after one window, checked against the count of the ring's own edges."""
     inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
     value = frame.decode(wave["time"][inside], wave["clk"][inside], wave["sdo"][inside],
-                         wave["done"][inside], corner.vdd)
+                         wave["done"][inside], vdd)
 
     # The ring's own edges give the count within one, so a lost or extra edge shows here.
-    ring = frame.replay(wave["time"][inside], wave["clk"][inside], wave["osc"][inside], start, corner.vdd)
+    ring = frame.replay(wave["time"][inside], wave["clk"][inside], wave["osc"][inside], start, vdd)
     if abs(value - ring) > 1:
-        raise BenchError("count %d at code %d, but the osc and clk waveforms give %d" % (value, code, ring))
-    return (code, value, start, end), wave
+        raise BenchError("count %d at code %d in the window from %g s, but the osc and clk waveforms give %d"
+                         % (value, code, start, ring))
+    return value
 
 
 # MISMATCH DRAW

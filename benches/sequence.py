@@ -9,7 +9,7 @@ import numpy as np
 sys.path[:0] = [os.path.dirname(os.path.dirname(os.path.abspath(__file__))), os.path.dirname(os.path.abspath(__file__))]
 
 import bench
-from kaupass import frame, measure, tester
+from kaupass import measure, tester
 from trim import OFFSET
 
 CODE_WAIT = 100e-6  # replica bias after a code change with tm low
@@ -106,18 +106,8 @@ def sequence(corner, plan, tone_code):
     if wave["time"][-1] < stimulus.record[1]:
         raise bench.BenchError("the transient stopped at %g s, before the tone record ended" % wave["time"][-1])
 
-    counted = []
-    for code, start, end in stimulus.windows:
-        inside = (wave["time"] >= start) & (wave["time"] <= end + 1e-6)
-        time = wave["time"][inside]
-        value = frame.decode(time, wave["clk"][inside], wave["sdo"][inside], wave["done"][inside], corner.vdd)
-
-        # The ring's own edges give the count within one, so a lost or extra edge shows here.
-        ring = frame.replay(time, wave["clk"][inside], wave["osc"][inside], start, corner.vdd)
-        if abs(value - ring) > 1:
-            raise bench.BenchError("count %d at code %d in the window from %g s, but the osc and clk waveforms "
-                                   "give %d" % (value, code, start, ring))
-        counted.append((code, value))
+    counted = [(code, bench.window_count(wave, start, end, code, corner.vdd))
+               for code, start, end in stimulus.windows]
 
     # from a point before the record, so that the tone measure can interpolate its start
     inside = (wave["time"] >= stimulus.record[0] - bench.MAX_STEP) & (wave["time"] <= stimulus.record[1])
