@@ -150,8 +150,9 @@ Every deck that starts from an operating point now settles it by 100 us of trans
 | 8 cores | b9ea1be | 23 min 22 s | 1,050 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
 | 2 cores (`taskset -c 0,1`) | b9ea1be | 61 min 4 s | 3,253 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
 | 8 cores | b13458f | 25 min 8 s | 1,152 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 8 cores | 579651f | 26 min 7 s | 1,262 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
 
-All three ran on clean clones with an empty HOME, one after the other, with no other simulation beside them, and gave the same figures in every row of the results table. The 2-core run spent 104.9 run-minutes. b13458f differs from b9ea1be in the THD post script, which now also holds the deck's node common modes within 100 mV of vcm, in its tests and in documents; its run spent 123.9 run-minutes for the same time points. The CI runs of earlier commits are in doc/runs/ci-history.md.
+All four ran on clean clones with an empty HOME, one after the other, with no other simulation beside them, and gave the same figures in every row of the results table. The 2-core run spent 104.9 run-minutes. b13458f differs from b9ea1be in the THD post script, which now also holds the deck's node common modes within 100 mV of vcm, in its tests and in documents; its run spent 123.9 run-minutes for the same time points. 579651f moves the framed count's check against the ring into one helper shared by the count transients and the sequence bench; its run spent 142.3 run-minutes for the same time points. The CI runs of earlier commits are in doc/runs/ci-history.md.
 
 ## Use
 
