@@ -111,7 +111,7 @@ clean:
 	rm -rf build
 
 # RUNS OUTSIDE CI
-.PHONY: mode-change crossings reference-counts model-sweeps sequence
+.PHONY: mode-change crossings reference-counts model-sweeps sequence buffer-mismatch
 MODE_CORNERS := tt ss_cold ff_hot
 
 mode-change: netlists layouts logic
@@ -175,6 +175,19 @@ sequence: setup netlists layouts logic
 	        --out build/sequence/$$0 > build/sequence/$$0.log 2>&1 || echo "sequence at $$0 did not pass"; \
 	        echo $$(($$(date +%s) - begin)) > build/sequence/$$0.seconds'
 	$(PYTHON) tools/sequence_record.py build/sequence $(SEQUENCE_RECORD) $(SEQUENCE_CORNERS)
+
+# The buffer alone over mismatch at the cold corners and crossings, with tt and the hot corners
+BUFFER_CORNERS ?= ss_cold ss_high_1v98_m40 ss_low_1v62_m40 tt_1v62_m40 tt_1v98_m40 tt ff_hot ff_low_1v62_125
+BUFFER_JOBS ?= 4
+BUFFER_RECORD ?= doc/runs/buffer-mismatch.md
+
+buffer-mismatch: setup netlists
+	@rm -rf build/buffer-mismatch && mkdir -p build/buffer-mismatch
+	{ git rev-parse --short HEAD; git status --short; } > build/buffer-mismatch/tree.txt
+	signoff sim runs/buffer_mismatch.toml buffer_thd --corner $(shell echo $(BUFFER_CORNERS) | tr ' ' ,) \
+	    -j $(BUFFER_JOBS) --out build/buffer-mismatch/runs > build/buffer-mismatch/run.log 2>&1 || \
+	    echo "buffer_thd did not pass every row, see build/buffer-mismatch/run.log"
+	$(PYTHON) tools/buffer_mismatch_record.py build/buffer-mismatch $(BUFFER_RECORD) $(BUFFER_CORNERS)
 
 # DATASHEET
 .PHONY: datasheet-plots

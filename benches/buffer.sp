@@ -53,6 +53,12 @@ let gbw = fu/1e6
 echo "gain_10k_db = $&gain_10k"
 echo "gbw_mhz = $&gbw"
 
+* input capacitance per side, differential drive
+let cin = imag((v(sp)-v(inp))/1k/v(inp))/(2*pi*frequency)
+meas ac cin_1meg find cin at=1meg
+let cin_ff = cin_1meg*1e15
+echo "cin_ff = $&cin_ff"
+
 * NOISE, 100 HZ TO 200 KHZ
 noise v(outp,outn) vip dec 50 100 200k
 setplot noise2

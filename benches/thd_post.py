@@ -15,16 +15,19 @@ SAMPLES = 100  # one period of 10 kHz, coherent
 TONE_HZ = 1e4
 
 
+def held_record(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise ValueError("%s has shape %s" % (os.path.basename(path), data.shape))
+    return measure.held_samples(data[:, 0], data[:, 1], BEGIN, RATE, TRACK, SAMPLES, TONE_HZ)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     spicelog.check_run(folder)
     spicelog.check_settled(spicelog.read_operating_point(os.path.join(folder, "op_thd.txt")))
 
-    path = os.path.join(folder, "thd.txt")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise ValueError("thd.txt has shape %s" % (data.shape,))
-    held = measure.held_samples(data[:, 0], data[:, 1], BEGIN, RATE, TRACK, SAMPLES, TONE_HZ)
+    held = held_record(os.path.join(folder, "thd.txt"))
     print("thd_dbc = %.4g" % measure.thd(held.values, RATE, TONE_HZ))
     print("samples_vpp = %.4g" % np.ptp(held.values))
 

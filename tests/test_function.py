@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import function  # noqa: E402
 import idd  # noqa: E402
 import thd_post  # noqa: E402
+import buffer_thd_post  # noqa: E402
 
 with open(os.path.join(os.path.dirname(__file__), "cases", "function.json")) as handle:
     CASES = json.load(handle)
@@ -276,6 +277,35 @@ def test_thd_post_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(OSError):
         thd_post.main()
+
+
+# THD OF THE BUFFER ALONE
+def test_buffer_thd_post_known_answer(tmp_path, monkeypatch, capsys):
+    second, third = 10 ** (-46 / 20) * 0.1, 10 ** (-50 / 20) * 0.1
+
+    def signal(time):
+        return (0.1 * np.cos(2 * np.pi * TONE_HZ * time + 0.4) + second * np.cos(4 * np.pi * TONE_HZ * time)
+                + third * np.cos(6 * np.pi * TONE_HZ * time + 1))
+
+    time = grid(130e-6, seed=5)
+    phi = np.where(np.mod(time - thd_post.BEGIN, 1e-6) < TRACK, 1.8, 0.0)
+    held = sampled(time, signal, thd_post.BEGIN)
+    np.savetxt(os.path.join(str(tmp_path), "thd.txt"), np.column_stack([time, held, time, phi]))
+    for name, text in (("run.sp", SETTLED_DECK), ("run.log", SETTLED_LOG)):
+        with open(os.path.join(str(tmp_path), name), "w") as handle:
+            handle.write(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    buffer_thd_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["hd2_dbc"]) == pytest.approx(-46, abs=0.01)
+    assert float(printed["thd_dbc"]) == pytest.approx(10 * np.log10(10 ** -4.6 + 10 ** -5), abs=0.01)
+
+
+def test_buffer_thd_post_fallback_fails(tmp_path, monkeypatch):
+    thd_folder(str(tmp_path), PLAIN_DECK, "Warning: source stepping failed\n" + SETTLED_LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicelog.OperatingPointError, match="fallback"):
+        buffer_thd_post.main()
 
 
 # IDLE CURRENT

@@ -104,12 +104,18 @@ def cell(figures, name, form):
     return form % figures[name]
 
 
-def main(runs, record, *corners):
-    tree = read(os.path.join(runs, "tree.txt")).splitlines()
+def tree_of(runs):
+    """Commit, changed files and day of a run folder's tree.txt."""
+    path = os.path.join(runs, "tree.txt")
+    tree = read(path).splitlines()
     if not tree or not re.fullmatch(r"[0-9a-f]{7,40}", tree[0].strip()):
-        raise RecordError("%s does not begin with a commit" % os.path.join(runs, "tree.txt"))
-    commit, changed = tree[0].strip(), [line for line in tree[1:] if line.strip()]
-    day = datetime.date.fromtimestamp(os.path.getmtime(os.path.join(runs, "tree.txt"))).isoformat()
+        raise RecordError("%s does not begin with a commit" % path)
+    day = datetime.date.fromtimestamp(os.path.getmtime(path)).isoformat()
+    return tree[0].strip(), [line for line in tree[1:] if line.strip()], day
+
+
+def main(runs, record, *corners):
+    commit, changed, day = tree_of(runs)
 
     if not corners:
         raise RecordError("no corner given")
