@@ -42,6 +42,10 @@ set num_threads=1
 
 * SMALL SIGNAL IN TRACK
 op
+let ib_v = v(ib)
+let out_cm_mv = 1e3*((v(outp)+v(outn))/2-v(vcm))
+echo "ib_v = $&ib_v"
+echo "out_cm_mv = $&out_cm_mv"
 ac dec 50 100 1g
 let h = v(outp)-v(outn)
 let hdb = db(h)
