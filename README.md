@@ -33,33 +33,33 @@ The transfer function is H(s) = (s^2 + wz^2)/(s^2 + s wp/Q + wp^2) x wp^2/wz^2 w
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit b9ea1be on 2026-12-25, on 8 cores with an empty HOME, which ended with exit code 0 after 23 min 22 s. `ota` and `capbank` ended in SIGNOFF PASS, and the filter in SIGNOFF OPEN: it passed 38 of its 40 spec items, and the two that failed are the open rows `function_compression` and `function_thd_two_tone` of signoff/pending. Its three planted faults were caught. `ota` and `capbank` were simulated extracted, every other cell from its schematic, and the last column says which of the two drawn cells a row's runs held, read from the netlist of each run. Each corner's part is trimmed once at 27 C and measured with that code at 27, -40 and 125 C. In the model rows the model filter replaces the four `ota` cells. The table is printed by `python3 tools/results_table.py build/signoff/kaupass` from that run's folders.
+Every figure below comes from `.ci/run` on a clean clone of commit 67efa0c on 2026-12-26, on 8 cores with an empty HOME, which ended with exit code 0 after 37 min 12 s. `ota` and `capbank` ended in SIGNOFF PASS, and the filter in SIGNOFF OPEN: it passed 39 of its 41 spec items, and the two that failed are the open rows `function_compression` and `function_thd_two_tone` of signoff/pending. Its three planted faults were caught. `ota` and `capbank` were simulated extracted, every other cell from its schematic, and the last column says which of the two drawn cells a row's runs held, read from the netlist of each run. Each corner's part is trimmed once at 27 C and measured with that code at 27, -40 and 125 C. In the model rows the model filter replaces the four `ota` cells. The table is printed by `python3 tools/results_table.py build/signoff/kaupass` from that run's folders.
 
 | row | limit | tt | ss_cold | ff_hot | simulated with |
 |---|---|---|---|---|---|
 | trimmed code at 27 C |  | 15 | 28 | 4 | ota extracted, capbank extracted |
-| f3db at 27 C (kHz) | 95 to 105 | 99.45 | 98.78 | 99.85 | ota extracted, capbank extracted |
-| f3db at -40 C with the 27 C code (kHz) | 85 to 115 | 102.24 | 100.63 | 102.74 | ota extracted, capbank extracted |
+| f3db at 27 C (kHz) | 95 to 105 | 99.44 | 98.77 | 99.84 | ota extracted, capbank extracted |
+| f3db at -40 C with the 27 C code (kHz) | 85 to 115 | 102.22 | 100.63 | 102.73 | ota extracted, capbank extracted |
 | f3db at 125 C with the 27 C code (kHz) | 85 to 115 | 93.94 | 94.01 | 94.42 | ota extracted, capbank extracted |
-| attenuation at 500 kHz, 27 C (dB) | at least 30 | 63.3 | 63.9 | 61.7 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, 27 C (dB) | at least 30 | 63.4 | 63.9 | 61.7 | ota extracted, capbank extracted |
 | attenuation at 500 kHz, -40 C (dB) | at least 30 | 51.7 | 56.1 | 50.7 | ota extracted, capbank extracted |
 | attenuation at 500 kHz, 125 C (dB) | at least 30 | 50.1 | 50.2 | 51.0 | ota extracted, capbank extracted |
-| output noise, 27 C (uVrms) | at most 120 | 81.6 | 76.1 | 86.8 | ota extracted, capbank extracted |
-| output noise, -40 C (uVrms) | at most 120 | 72.1 | 67.2 | 77.1 | ota extracted, capbank extracted |
-| output noise, 125 C (uVrms) | at most 120 | 96.0 | 89.7 | 101.6 | ota extracted, capbank extracted |
-| pole error, 27 C (%) | at most 2 | 0.40 | 0.24 | 0.49 | ota extracted, capbank extracted |
-| pole error, -40 C (%) | at most 2 | 0.39 | 0.11 | 0.52 | ota extracted, capbank extracted |
-| pole error, 125 C (%) | at most 2 | 0.36 | 0.16 | 0.45 | ota extracted, capbank extracted |
+| output noise, 27 C (uVrms) | at most 120 | 78.0 | 71.8 | 83.7 | ota extracted, capbank extracted |
+| output noise, -40 C (uVrms) | at most 120 | 68.4 | 63.0 | 73.9 | ota extracted, capbank extracted |
+| output noise, 125 C (uVrms) | at most 120 | 91.9 | 84.9 | 97.9 | ota extracted, capbank extracted |
+| pole error, 27 C (%) | at most 2 | 0.35 | 0.26 | 0.43 | ota extracted, capbank extracted |
+| pole error, -40 C (%) | at most 2 | 0.42 | 0.14 | 0.47 | ota extracted, capbank extracted |
+| pole error, 125 C (%) | at most 2 | 0.31 | 0.18 | 0.39 | ota extracted, capbank extracted |
 | test-mode ring growth over the count, 27 C | 1 to 1.5 | 1.25 | 1.16 | 1.39 | ota extracted, capbank extracted |
-| THD, code 0 (dBc) | at most -40 | -57.0 | -47.6 | -65.0 | ota extracted, capbank extracted |
-| THD, code 31 (dBc) | at most -40 | -62.8 | -53.2 | -71.5 | ota extracted, capbank extracted |
-| passband gain at 10 kHz, held samples (dB) | -0.5 to 0.5 | -0.006 | -0.009 | -0.014 | ota extracted, capbank extracted |
-| 500 kHz rejection, whole chain (dB) | at least 30 | 56.7 | 45.3 | 49.3 | ota extracted, capbank extracted |
+| THD, code 0 (dBc) | at most -40 | -57.2 | -47.7 | -65.0 | ota extracted, capbank extracted |
+| THD, code 31 (dBc) | at most -40 | -63.1 | -53.5 | -71.9 | ota extracted, capbank extracted |
+| passband gain at 10 kHz, held samples (dB) | -0.5 to 0.5 | -0.018 | -0.053 | -0.039 | ota extracted, capbank extracted |
+| 500 kHz rejection, whole chain (dB) | at least 30 | 56.7 | 45.2 | 49.3 | ota extracted, capbank extracted |
 | 10 kHz gain change under a 500 kHz tone (dB) | -0.5 to 0.5 | -0.30 | -1.31 | -0.06 | ota extracted, capbank extracted |
-| 10 kHz THD with a 500 kHz tone (dBc) | at most -40 | -37.9 | -28.1 | -64.5 | ota extracted, capbank extracted |
-| supply current (uA) | at most 700 | 224.1 | no figure | no figure | ota extracted, capbank extracted |
-| buffer differential phase margin (deg) | at least 60 | 74.8 | 75.6 | 74.8 | ota extracted, capbank extracted |
-| buffer common-mode phase margin (deg) | at least 45 | 64.9 | 68.3 | 62.7 | ota extracted, capbank extracted |
+| 10 kHz THD with a 500 kHz tone (dBc) | at most -40 | -37.9 | -28.1 | -64.2 | ota extracted, capbank extracted |
+| supply current (uA) | at most 700 | 245.6 | no figure | no figure | ota extracted, capbank extracted |
+| buffer differential phase margin (deg) | at least 60 | 75.1 | 76.2 | 75.6 | ota extracted, capbank extracted |
+| buffer common-mode phase margin (deg) | at least 45 | 56.6 | 63.9 | 55.0 | ota extracted, capbank extracted |
 | core common-mode phase margin (deg) | at least 45 | 65.6 | 70.3 | 61.9 | ota extracted, capbank extracted |
 | beta-multiplier current after a 10 us ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
 | beta-multiplier current after a 1 ms ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
@@ -70,17 +70,18 @@ Every figure below comes from `.ci/run` on a clean clone of commit b9ea1be on 20
 | ota Gm against (30 + code) (%) | at most 1 | 0.26 | 0.91 | 0.69 | ota extracted |
 | model's trimmed code |  | 15 | 27 | 6 | ota extracted, capbank extracted |
 | model filter f3db at that code (kHz) |  | 99.86 | 99.86 | 100.37 | ota extracted, capbank extracted |
-| transistor filter f3db at that code (kHz) |  | 99.45 | 98.80 | 99.74 | ota extracted, capbank extracted |
-| model f3db error (%) | at most 3 | 0.42 | 1.07 | 0.62 | ota extracted, capbank extracted |
+| transistor filter f3db at that code (kHz) |  | 99.44 | 98.80 | 99.74 | ota extracted, capbank extracted |
+| model f3db error (%) | at most 3 | 0.43 | 1.08 | 0.63 | ota extracted, capbank extracted |
 
-Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, attenuation at 500 kHz of at least 57.0 dB, pole errors of 0.07 to 0.50% and a ring growth of 1.23 to 1.28, and THD over the samples is -47.7 to -54.1 dBc at code 0 and -48.5 to -56.8 dBc at code 31. The supply current is judged at tt only, at the tester's code (15). The passband gain is read from the ADC's held samples of one 10 kHz tone of 200 mVpp. The two-tone rows read the buffer output with a 500 kHz tone of the same level added. The counter's flow rows ran once, with no corner: 0 violations, a setup slack of 23.336 ns at the slow corner and a hold slack of 0.113 ns at the fast corner, both with a 5% derate.
+Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, attenuation at 500 kHz of at least 57.0 dB, pole errors of 0.09 to 0.52% and a ring growth of 1.23 to 1.28, and THD over the samples is -51.8 to -57.8 dBc at code 0 and -56.4 to -63.8 dBc at code 31. Over the eight samples of the project row `thd_mismatch_cold` at ss_cold, THD is -40.0 to -48.9 dBc at code 0 and -45.3 to -54.9 dBc at code 31; in the worst sample node B itself reads -40.3 dBc, so that margin lies in the core (doc/failures/buffer-mismatch-cold.md). The supply current is judged at tt only, at the tester's code (15). The passband gain is read from the ADC's held samples of one 10 kHz tone of 200 mVpp. The two-tone rows read the buffer output with a 500 kHz tone of the same level added. The counter's flow rows ran once, with no corner: 0 violations, a setup slack of 23.336 ns at the slow corner and a hold slack of 0.113 ns at the fast corner, both with a 5% derate.
 
 ## Status
 
 | part | state | record |
 |---|---|---|
-| filter at the three corners and six mismatch samples | every locked row met with `ota` and `capbank` extracted; two project rows of the two-tone run open | the table above |
-| crossings of the specification's ranges | every row met except the `ota` DC gain at ff, 1.62 V, 125 C; trim, THD and stability run again on this review's benches | doc/runs/crossings.md |
+| filter at the three corners, six mismatch samples at tt and eight at ss_cold for THD | every locked row met with `ota` and `capbank` extracted; two project rows of the two-tone run open | the table above |
+| buffer alone over mismatch | every sample of the cold corners and crossings at or below -51.1 dBc of THD | doc/runs/buffer-mismatch.md |
+| crossings of the specification's ranges | every row met except the `ota` DC gain at ff, 1.62 V, 125 C; trim, THD, stability, comparator and buffer run again on 67efa0c | doc/runs/crossings.md |
 | tester sequence in one transient | counts within one count of those started from an operating point at tt, ss_cold and ff_hot | doc/runs/sequence.md |
 | test-mode edge on the drawn cells | node B common mode within 30 mV of vcm at every corner and code | doc/runs/mode_change.md |
 | layout | `ota` (1.84 times its area budget) and `capbank` drawn, DRC clean and LVS matched; the other five leaves are simulated from their schematics | cells/ota/README.md, cells/capbank/README.md |
@@ -120,39 +121,30 @@ With `ota_bit1_gate` the model's fit takes in the lower Gm at code 14 (6.67 agai
 
 ## Sign-off cost
 
-The decks of the filter's sign-off in the run above spent the following, from the `rusage` of each deck (`python3 tools/cost_table.py build/signoff/kaupass`). Time points and Newton iterations do not depend on the machine's speed, which has varied by up to two times between days (doc/runs/ci-history.md).
+The decks of the filter's sign-off in the run above spent the following, from the `rusage` of each deck (`python3 tools/cost_table.py build/signoff/kaupass`). Time points and Newton iterations do not depend on the machine's speed, which has varied by up to two times between days.
 
 | bench | runs | decks | time points | Newton iterations | run minutes |
 |---|---|---|---|---|---|
 | flow | 1 | no ngspice deck |  |  |  |
-| function | 3 | 12 | 158,554 | 427,275 | 25.8 |
-| idd | 1 | 4 | 25,908 | 70,443 | 3.4 |
+| function | 3 | 12 | 159,108 | 426,800 | 40.1 |
+| idd | 1 | 4 | 26,150 | 69,032 | 6.8 |
 | logic | 1 | no ngspice deck |  |  |  |
-| model | 3 | 17 | 40,129 | 80,237 | 2.3 |
-| ota | 3 | 3 | 12,024 | 24,043 | 3.1 |
-| stability | 3 | 3 | 0 | 0 | 2.7 |
-| startup | 3 | 3 | 16,136 | 40,894 | 6.9 |
-| thd | 18 | 18 | 167,019 | 463,362 | 23.7 |
-| trim | 9 | 48 | 243,424 | 665,091 | 44.2 |
-| total | 45 | 108 | 663,194 | 1,771,345 | 112.2 |
+| model | 3 | 17 | 40,129 | 80,237 | 3.0 |
+| ota | 3 | 3 | 12,024 | 24,043 | 4.7 |
+| stability | 3 | 3 | 0 | 0 | 5.6 |
+| startup | 3 | 3 | 16,136 | 40,894 | 10.2 |
+| thd | 34 | 34 | 261,356 | 722,946 | 66.0 |
+| trim | 9 | 48 | 243,378 | 663,125 | 84.0 |
+| total | 61 | 124 | 758,281 | 2,027,077 | 220.3 |
 
-The trim bench used to run each corner's part at 27, -40 and 125 C as three trims. It now trims once at 27 C and measures the same part at the three temperatures:
+The THD bench holds 16 more runs than before, the eight samples of `thd_mismatch_cold` at codes 0 and 31. Its deck now steps at most 100 ns instead of 50 ns, which moved THD by at most 0.09 dB at the three corners and both codes and cut its time points by 13%, so its 34 runs take 261,356 time points where the 18 runs before took 167,019. The whole sign-off takes 14% more time points than on b9ea1be. Every deck that starts from an operating point settles it by 100 us of transient, the function bench runs a single tone and then both tones in one transient, and the idd bench trims first to find the tester's code.
 
-| trim bench | runs | decks | time points | Newton iterations | run minutes |
+| machine | commit | whole `.ci/run` | of which the filter's spec check | run minutes | verdict |
 |---|---|---|---|---|---|
-| before, CI run on 0580f15 | 15 | 66 | 376,922 | 1,026,307 | 65.1 |
-| after, CI run on b9ea1be | 9 | 48 | 243,424 | 665,091 | 44.2 |
+| 8 cores | 67efa0c | 37 min 12 s | 1,770 s | 220.3 | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 8 cores | a3ffcb4, before this change | 38 min 15 s | 1,754 s | 193.6 | the same |
 
-Every deck that starts from an operating point now settles it by 100 us of transient, which costs about 11 s of a count transient. The function bench runs a single tone and then both tones in one transient, 312 us against 193 us, and the idd bench trims first to find the tester's code.
-
-| machine | commit | whole `.ci/run` | of which the filter's spec check | verdict |
-|---|---|---|---|---|
-| 8 cores | b9ea1be | 23 min 22 s | 1,050 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
-| 2 cores (`taskset -c 0,1`) | b9ea1be | 61 min 4 s | 3,253 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
-| 8 cores | b13458f | 25 min 8 s | 1,152 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
-| 8 cores | 579651f | 26 min 7 s | 1,262 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
-
-All four ran on clean clones with an empty HOME, one after the other, with no other simulation beside them, and gave the same figures in every row of the results table. The 2-core run spent 104.9 run-minutes. b13458f differs from b9ea1be in the THD post script, which now also holds the deck's node common modes within 100 mV of vcm, in its tests and in documents; its run spent 123.9 run-minutes for the same time points. 579651f moves the framed count's check against the ring into one helper shared by the count transients and the sequence bench; its run spent 142.3 run-minutes for the same time points. The CI runs of earlier commits are in doc/runs/ci-history.md.
+Both ran on 2026-12-26 on clean clones with an empty HOME, one after the other, with no other simulation beside them. The machine ran slower that day than on 2026-12-25, when the same decks of a3ffcb4 took 23 to 26 minutes on 579651f, b13458f and b9ea1be, whose code a3ffcb4 shares (112.2 to 142.3 run-minutes, doc/runs/ci-history.md). So neither run met the 30 minutes that the whole `.ci/run` must take on 8 cores. The 16 added THD runs fill cores that the trim runs leave idle, and the spec check took 16 s longer than before for 27% more run-minutes. No 2-core run has been made of this change.
 
 ## Use
 
@@ -176,6 +168,7 @@ The Python packages go into a virtual environment in build/venv, since a Debian 
 | `make mode-change` | runs/mode_change.toml | node B's common mode and the control voltages of its loops across the tm edge (doc/runs/mode_change.md) |
 | `make reference-counts` | runs/reference_count.toml | the trim bench's fit counts against a run stepped at most 2 ns inside the windows (doc/runs/reference-counts.md) |
 | `make model-sweeps` | runs/model_sweeps.toml | the model's long records and the datasheet's transistor curves (doc/runs/model-sweeps.md) |
+| `make buffer-mismatch` | runs/buffer_mismatch.toml | THD and offset of the buffer alone over mismatch at the cold corners and crossings (doc/runs/buffer-mismatch.md) |
 | `make datasheet-plots` | | the datasheet's curves in doc/plots/, from the records of `make model-sweeps` |
 
 ## Documents
@@ -193,7 +186,8 @@ The Python packages go into a virtual environment in build/venv, since a Debian 
 - At ff, 1.62 V, 125 C the `ota` DC gain falls to 52.4 dB against 60 dB, where the folded cascode runs out of headroom. Three attempts are recorded (doc/failures/ota-gain-low-supply-hot.md), and the row is on the pending list. THD at that crossing is -62.0 and -67.0 dBc at codes 0 and 31.
 - With every cell from its schematic, the core common-mode loop of node A reads 40.5 degrees at tt, code 31, against 65.6 degrees with the extracted `ota`, which the sign-off simulates. The difference has not been traced (doc/failures/core-cm-margin-wrap.md).
 - The bias start-up deck needs Newton's node tolerance at 100 uV (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
-- THD at ss_cold, code 0, is -47.6 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. Above 200 mVpp the transistor filter clips at ss_cold (-23.4 dBc at 300 mVpp), and the model, with a cubic term only, does not follow it (doc/failures/model-thd-above-200mvpp.md).
-- The swap lags by 3.8 ns at the slow and cold crossings at code 31, against the 3 ns it was sized for. The comparator's total threshold is about 4.2 mV at 3 sigma against the plan's 3 mV. The buffer's GBW is 4.9 to 8.5 MHz over the crossings, against the plan's 10 MHz. No row holds these.
+- THD at ss_cold, code 0, is -47.7 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. Above 200 mVpp the transistor filter clips at ss_cold (-23.3 dBc at 300 mVpp), and the model, with a cubic term only, does not follow it (doc/failures/model-thd-above-200mvpp.md).
+- Over mismatch at ss_cold the whole chain reaches -40.02 dBc of THD in one of its eight samples (code 0, sample 2), against -40 dBc. Node B itself reads -40.3 dBc in that sample, with HD2 and HD3 near -44 dBc each, so the margin now lies in the integrators, whose distortion over mismatch has not been analysed yet. The buffer alone stays at or below -51.1 dBc at every cold corner and crossing (doc/failures/buffer-mismatch-cold.md).
+- The swap lags by 3.8 ns at the slow and cold crossings at code 31, against the 3 ns it was sized for. The comparator's total threshold is about 4.2 mV at 3 sigma against the plan's 3 mV. The buffer's GBW is 4.6 to 8.6 MHz over the crossings, against the plan's 10 MHz. No row holds these.
 - Beyond the zero the stop band is held at about 30 dB by the biquad's own floor, 29.9 dB at the least between 500 kHz and 2.5 MHz on the model (doc/runs/model-sweeps.md).
 - The counter's hold slack at the fast corner is 0.113 ns, on the synchroniser's first flop into its second.

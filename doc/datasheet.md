@@ -5,8 +5,8 @@ kaupass is the continuous-time anti-alias filter in front of the 1 MS/s ADC of a
 For the tester the biquad is turned into an oscillator. A comparator squares the ring, an on-chip counter measures eight ring periods against the tester's 16 MHz clock and shifts the count out, and the tester procedure turns counts at three codes into the stored code.
 
 - lowpass-notch biquad, fp 92.7 kHz, Q 0.80, fz 510 kHz
-- f3db of 98.8 to 99.9 kHz at 27 C after trim, and 93.9 to 102.7 kHz at -40 and 125 C with the 27 C code
-- 1.62 to 1.98 V, -40 to 125 C, 222 uA at 1.8 V and 27 C
+- f3db of 98.8 to 99.8 kHz at 27 C after trim, and 93.9 to 102.7 kHz at -40 and 125 C with the 27 C code
+- 1.62 to 1.98 V, -40 to 125 C, 246 uA at 1.8 V and 27 C
 - 5-bit trim with Gm proportional to (30 + code)
 - test-mode count of eight ring periods in a 12-bit serial frame
 
@@ -85,42 +85,43 @@ The trim runs at 27 C with each corner's process, supply and passives, and the r
 
 ## Electrical characteristics
 
-The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The circuit has not changed between commits 0580f15, f815f49, 91ae993, 65c40e4 and b9ea1be. On b9ea1be the benches changed: the passband gain is read from held samples, the two-tone rows and the ring growth row were added, idd runs at the tester's code and the core common-mode margins are measured by a loop break at the DDA sense gates. Every other figure of the CI run on b9ea1be equals that of 65c40e4.
+The figures come from four runs. Every transistor run simulates `ota` and `capbank`, where it holds them, from their extracted layout (capacitance only), and every other cell from its schematic. The buffer was last changed on commit 4c742b3 (doc/failures/buffer-mismatch-cold.md) and the THD deck's largest time step on 227d35e. The CI run and the sweeps ran on 67efa0c, which holds both. The model and flow runs are older; the model's own figures and the counter hold no buffer.
 
 | run | command | commit | date |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF PASS on `ota` and `capbank`, SIGNOFF OPEN on the filter with the two open two-tone rows, exit code 0 | b9ea1be | 2026-12-25 |
+| CI | `.ci/run` on a clean clone, 8 cores, SIGNOFF PASS on `ota` and `capbank`, SIGNOFF OPEN on the filter with the two open two-tone rows, exit code 0 | 67efa0c | 2026-12-26 |
 | model | `signoff sim signoff/kaupass.toml model --corner C` at each corner | f815f49 | 2026-12-25 |
-| sweeps | `make model-sweeps` (record Model sweeps) | f815f49 and 91ae993 | 2026-12-25 |
+| sweeps | `make model-sweeps` (record Model sweeps) | 67efa0c | 2026-12-26 |
 | flow | `signoff sim signoff/kaupass.toml flow`, rows met | tree of f815f49 | 2026-12-25 |
 
-The sweeps ran twice. On f815f49 the drift sweep failed and the other runs finished, and on 91ae993 every run finished and gave the same tables for the runs that both hold. The drift and count figures and the plots below are from the records of the run on 91ae993. The CI run printed the same model and flow figures as the model and flow runs, and the same transistor figures as the CI run on 0580f15 that the README named before.
+The sweeps on 67efa0c gave the model's tables line for line as their earlier run on 91ae993, and new transistor curves; the plots below are drawn from their records. The CI run on 67efa0c printed the same model figures as the model runs and the same flow figures as the flow run, and transistor f3db at the model's codes within 0.01 kHz of theirs.
 
 Minimum and maximum are the extremes over tt, ss_cold and ff_hot, and typical is tt. In the last column "extracted" means `ota` and `capbank` extracted with the other cells from their schematics, and "ota extracted" means that the run holds `ota` only, extracted.
 
 | parameter | conditions | min | typ | max | unit | specification's limit | run | simulated |
 |---|---|---|---|---|---|---|---|---|
-| f3db | trimmed, 27 C | 98.78 | 99.45 | 99.85 | kHz | 95 to 105 | CI | extracted |
-| f3db | -40 C, 27 C code | 100.63 | 102.24 | 102.74 | kHz | 85 to 115, stretch 92 to 108 | CI | extracted |
+| f3db | trimmed, 27 C | 98.77 | 99.44 | 99.84 | kHz | 95 to 105 | CI | extracted |
+| f3db | -40 C, 27 C code | 100.63 | 102.22 | 102.73 | kHz | 85 to 115, stretch 92 to 108 | CI | extracted |
 | f3db | 125 C, 27 C code | 93.94 | 93.94 | 94.42 | kHz | 85 to 115, stretch 92 to 108 | CI | extracted |
 | trimmed code | 27 C | 4 | 15 | 28 | | | CI | extracted |
-| f3db, untrimmed | tt, code 0 | | 66.2 | | kHz | | sweeps | extracted |
+| f3db, untrimmed | tt, code 0 | | 66.20 | | kHz | | sweeps | extracted |
 | f3db, untrimmed | tt, code 14 | | 97.15 | | kHz | | sweeps | extracted |
 | f3db, untrimmed | tt, code 31 | | 134.62 | | kHz | | sweeps | extracted |
 | attenuation at 500 kHz against 1 kHz | 125 C, 27 C code | 50.1 | 50.1 | 51.0 | dB | at least 30 | CI | extracted |
-| 500 kHz rejection, whole chain | two tones, into the ADC load | 45.3 | 56.7 | 56.7 | dB | at least 30 | CI | extracted |
-| passband gain at 10 kHz, whole chain | one tone of 200 mVpp, ADC held samples | -0.014 | -0.006 | -0.006 | dB | -0.5 to 0.5 | CI | extracted |
+| 500 kHz rejection, whole chain | two tones, into the ADC load | 45.2 | 56.7 | 56.7 | dB | at least 30 | CI | extracted |
+| passband gain at 10 kHz, whole chain | one tone of 200 mVpp, ADC held samples | -0.053 | -0.018 | -0.018 | dB | -0.5 to 0.5 | CI | extracted |
 | 10 kHz gain change under a 500 kHz tone | 200 mVpp each at the source, buffer output | -1.31 | -0.30 | -0.06 | dB | -0.5 to 0.5 (project row, open) | CI | extracted |
-| 10 kHz THD with a 500 kHz tone | 200 mVpp each at the source, buffer output | -64.5 | -37.9 | -28.1 | dBc | at most -40 (project row, open) | CI | extracted |
-| output noise, 100 Hz to 200 kHz | 125 C, 27 C code | 89.7 | 96.0 | 101.6 | uVrms | at most 120 | CI | extracted |
-| output noise, 100 Hz to 200 kHz | tt, code 14 | | 81.8 | | uVrms | | sweeps | extracted |
-| pole error, count against AC pole | 27 C | 0.17 | 0.40 | 0.49 | % | at most 2 | CI | extracted |
-| THD, 200 mVpp at 10 kHz | code 0 | -65.0 | -57.1 | -47.6 | dBc | at most -40, stretch -50 | CI | extracted |
-| THD, 200 mVpp at 10 kHz | code 31 | -71.4 | -62.8 | -53.2 | dBc | at most -40, stretch -50 | CI | extracted |
-| THD, 300 mVpp at 10 kHz | code 0 | -57.8 | -48.2 | -23.4 | dBc | | sweeps | extracted |
-| supply current | tt, tester's code 15 | | 224.1 | | uA | at most 700, at tt | CI | extracted |
-| buffer differential phase margin | 2 pF load | 74.8 | 74.8 | 75.6 | deg | at least 60 | CI | extracted |
-| buffer common-mode phase margin | 2 pF load | 62.7 | 64.9 | 68.3 | deg | at least 45 | CI | extracted |
+| 10 kHz THD with a 500 kHz tone | 200 mVpp each at the source, buffer output | -64.2 | -37.9 | -28.1 | dBc | at most -40 (project row, open) | CI | extracted |
+| output noise, 100 Hz to 200 kHz | 125 C, 27 C code | 84.9 | 91.9 | 97.9 | uVrms | at most 120 | CI | extracted |
+| output noise, 100 Hz to 200 kHz | tt, code 14 | | 78.1 | | uVrms | | sweeps | extracted |
+| pole error, count against AC pole | 27 C | 0.26 | 0.35 | 0.43 | % | at most 2 | CI | extracted |
+| THD, 200 mVpp at 10 kHz | code 0 | -65.0 | -57.2 | -47.7 | dBc | at most -40, stretch -50 | CI | extracted |
+| THD, 200 mVpp at 10 kHz | code 31 | -71.9 | -63.1 | -53.5 | dBc | at most -40, stretch -50 | CI | extracted |
+| THD over eight mismatch samples, 200 mVpp at 10 kHz | ss_cold, codes 0 and 31 | | | -40.0 | dBc | at most -40 (project row) | CI | extracted |
+| THD, 300 mVpp at 10 kHz | code 0 | -57.8 | -48.3 | -23.3 | dBc | | sweeps | extracted |
+| supply current | tt, tester's code 15 | | 245.6 | | uA | at most 700, at tt | CI | extracted |
+| buffer differential phase margin | 2 pF load | 75.1 | 75.1 | 76.2 | deg | at least 60 | CI | extracted |
+| buffer common-mode phase margin | 2 pF load | 55.0 | 56.6 | 63.9 | deg | at least 45 | CI | extracted |
 | core common-mode phase margin | both integrator nodes, codes 0 and 31 | 61.9 | 65.6 | 70.3 | deg | at least 45 | CI | extracted |
 | test-mode ring growth over the count | tester's code, 27 C | 1.16 | 1.25 | 1.39 | | 1 to 1.5 (project row) | CI | extracted |
 | beta-multiplier current | 50 us after a 10 us ramp | 2.86 | 3.97 | 5.69 | uA | at least 1 | CI | ota extracted |
@@ -130,11 +131,11 @@ Minimum and maximum are the extremes over tt, ss_cold and ff_hot, and typical is
 | ota DC gain | code 14 | 64.4 | 66.8 | 66.8 | dB | at least 60 | CI | ota extracted |
 | ota excess phase at 92.7 kHz | code 14 | -0.092 | -0.087 | -0.076 | deg | -0.15 to 0.15 | CI | ota extracted |
 | ota Gm against (30 + code) | all 32 codes | 0.26 | 0.26 | 0.91 | % | at most 1 | CI | ota extracted |
-| model f3db against transistors | model's own code | 0.42 | 0.42 | 1.07 | % | at most 3 | model | model, against extracted |
+| model f3db against transistors | model's own code | 0.43 | 0.43 | 1.08 | % | at most 3 | CI | model, against extracted |
 
 THD is taken from the ADC's held samples at 1 MS/s, through the whole chain, and 200 mVpp is the differential amplitude of the specification's rows. The 300 mVpp line lies above the operating range, and no row of the specification holds it. It is given because it shows how little margin is left at ss_cold (see Open items).
 
-Over six mismatch samples at tt the trimmed f3db is 98.36 to 100.91 kHz (limit 95 to 105), the attenuation at 500 kHz at least 57.0 dB (limit 30) and the pole error 0.07 to 0.50% (limit 2), and THD at codes 0 and 31 meets its row in every sample (CI).
+Over six mismatch samples at tt the trimmed f3db is 98.36 to 100.91 kHz (limit 95 to 105), the attenuation at 500 kHz at least 57.0 dB (limit 30) and the pole error 0.09 to 0.52% (limit 2), and THD is -51.8 to -57.8 dBc at code 0 and -56.4 to -63.8 dBc at code 31 (CI). Over eight samples at ss_cold, THD is -40.0 to -48.9 dBc at code 0 and -45.3 to -54.9 dBc at code 31 (CI). The worst of them, at -40.02 dBc, comes from node B itself, which reads -40.3 dBc in that sample. The buffer alone, driven at node B by a clean tone, stays at or below -51.1 dBc of THD in every sample at the cold corners and crossings (record Buffer over mismatch).
 
 ![transistor response](plots/response.png)
 
@@ -180,7 +181,7 @@ sdo and done change on rising clk edges and are strobed by the tester at falling
 
 ### Code law
 
-Each `ota` has a base slice of 29.6 Gm units, a test slice of 0.4 units and code slices of 1, 2, 4, 8 and 16 units, all degenerated with the same factor. Gm, and with it fp, is proportional to (30 + code), so the pole frequency is a straight line in code. The reach is 0.68 to 1.39 of the code-14 value, against a spread of 1/(RC) of 0.768 to 1.353 of nominal over the corners (design review R8). The sign-off holds Gm within 0.91% of the law over all 32 codes (row ota_code_law, CI). At tt the untrimmed f3db runs from 66.2 kHz at code 0 to 134.62 kHz at code 31 (sweeps), a ratio of 2.03 against 61/30.
+Each `ota` has a base slice of 29.6 Gm units, a test slice of 0.4 units and code slices of 1, 2, 4, 8 and 16 units, all degenerated with the same factor. Gm, and with it fp, is proportional to (30 + code), so the pole frequency is a straight line in code. The reach is 0.68 to 1.39 of the code-14 value, against a spread of 1/(RC) of 0.768 to 1.353 of nominal over the corners (design review R8). The sign-off holds Gm within 0.91% of the law over all 32 codes (row ota_code_law, CI). At tt the untrimmed f3db runs from 66.20 kHz at code 0 to 134.62 kHz at code 31 (sweeps), a ratio of 2.03 against 61/30.
 
 The count is inversely proportional to the ring frequency, so it falls as the code rises.
 
@@ -236,7 +237,7 @@ The `ota` cell has a Verilog-A model (`ota.va`), compiled by OpenVAF. It holds t
 | transistor f3db at that code (kHz) | 99.449 | 98.801 | 99.744 |
 | model_f3db, error (%) | 0.42 | 1.07 | 0.62 |
 
-Every figure is from the model run (f815f49), and the CI run gave the same. The row model_f3db (at most 3%) was met at all three corners. The fitted pole agrees with the ota second pole of the sign-off (56.8, 41.4 and 65.8 MHz, CI) within 1.3 MHz.
+Every figure is from the model run (f815f49). The CI run on 67efa0c gave the same codes and model figures, and transistor f3db within 0.01 kHz of them, so errors of 0.43, 1.08 and 0.63%. The row model_f3db (at most 3%) was met at all three corners. The fitted pole agrees with the ota second pole of the sign-off (56.8, 41.4 and 65.8 MHz, CI) within 1.3 MHz.
 
 The long records run on the model (sweeps, record Model sweeps). The model is trimmed at 27 C there, like the sign-off, and refitted at every temperature.
 
@@ -245,13 +246,13 @@ The long records run on the model (sweeps, record Model sweeps). The model is tr
 | model's code, trimmed at 27 C | 15 | 29 | 4 |
 | sign-off's code at 27 C, transistors (CI) | 15 | 28 | 4 |
 | model f3db at -40, 27 and 125 C (kHz) | 102.46, 99.86, 94.53 | 103.32, 101.22, 96.22 | 103.30, 100.37, 94.77 |
-| sign-off f3db at -40, 27 and 125 C (kHz, CI) | 102.24, 99.45, 93.94 | 100.63, 98.78, 94.01 | 102.74, 99.85, 94.42 |
+| sign-off f3db at -40, 27 and 125 C (kHz, CI) | 102.22, 99.44, 93.94 | 100.63, 98.77, 94.01 | 102.73, 99.84, 94.42 |
 | model counts at codes 6 and 25, 27 C | 1737, 1137 | 2247, 1471 | 1306, 855 |
 | attenuation at 503 kHz at -40, 27 and 125 C (dB) | 54.0, 63.5, 49.1 | 52.1, 58.3, 51.7 | 51.6, 62.5, 49.8 |
 | attenuation at 1.004 MHz, -40 to 125 C (dB) | 31.7 to 32.2 | 31.7 to 32.2 | 31.7 to 32.2 |
 | least attenuation from 500 kHz to 2.5 MHz, -40 to 125 C (dB) | 29.90 | 29.89 | 29.92 |
 | THD at 200 mVpp, code 0, model (dBc) | -56.3 | -45.9 | -65.1 |
-| THD at 300 mVpp, code 0, model and transistor (dBc) | -49.0 and -48.2 | -38.3 and -23.4 | -57.9 and -57.8 |
+| THD at 300 mVpp, code 0, model and transistor (dBc) | -49.0 and -48.3 | -38.3 and -23.3 | -57.9 and -57.8 |
 
 Where the model's code is the sign-off's (tt and ff_hot), the model's f3db lies 0.2 to 0.6% above the transistors at all three temperatures. Its counts lie 0.2 to 0.8% above those of the transistor trim bench (record Reference counts, Results). At ss_cold the fitted code lies near a half step (28.44 on transistors, 28.59 on the model), so the model's code there is one above the sign-off's. Over all 32 codes the model drifts by +2.0 to +3.1% at -40 C and by -4.9 to -5.6% at 125 C against 27 C, so the trim code barely changes the drift.
 
@@ -261,7 +262,7 @@ Model f3db against temperature at the model's own 27 C code, at each corner's pr
 
 The stop-band figures are the model's, at the model's 27 C code and without the buffer. The least attenuation lies at the top of the band, 2.38 MHz, where the biquad flattens toward (fp/fz)^2.
 
-At 200 mVpp the model's THD lies within 1.7 dB of the sign-off's THD rows at code 0, and at 300 mVpp within 0.8 dB of the transistor filter at tt and ff_hot. At ss_cold the transistor filter clips above 200 mVpp, because the degenerated slices steer their whole tail current at about 150 mV peak at 1.62 V, -40 C and code 0 (note Model THD above 200 mVpp at ss_cold). The model has a cubic term only, so its THD curve holds up to 200 mVpp at ss_cold.
+At 200 mVpp the model's THD lies within 1.8 dB of the sign-off's THD rows at code 0, and at 300 mVpp within 0.7 dB of the transistor filter at tt and ff_hot. At ss_cold the transistor filter clips above 200 mVpp, because the degenerated slices steer their whole tail current at about 150 mV peak at 1.62 V, -40 C and code 0 (note Model THD above 200 mVpp at ss_cold). The model has a cubic term only, so its THD curve holds up to 200 mVpp at ss_cold.
 
 ## Counter implementation
 
@@ -296,22 +297,26 @@ The areas are the `area_um2` figures of the cells' own sign-off runs in the CI r
 
 ## Open items
 
-The pending list of the sign-off holds one row:
+The pending list of the sign-off holds three rows:
 
 | row | where | figure | limit | best figure |
 |---|---|---|---|---|
 | ota_gain | ff, 1.62 V, res and cap low, 125 C (a crossing of the specification's ranges) | 52.4 dB | at least 60 dB | 60.8 dB with a regular-Vt `cp` diode and wider fold sources, drawn, where the second pole at ss_cold falls to 39.56 MHz against its 40 MHz row (third of three recorded attempts, not taken) |
+| function_compression (project row) | ss_cold, code 28, 10 kHz and 500 kHz tones of 200 mVpp each at the source | -1.31 dB | -0.5 to 0.5 dB | -0.30 dB at tt and -0.06 dB at ff_hot (CI) |
+| function_thd_two_tone (project row) | the same two-tone run | -28.1 dBc at ss_cold, -37.9 dBc at tt | at most -40 dBc | -64.2 dBc at ff_hot (CI) |
+
+The two project rows wait for G_in's range to be widened (design review R19, note A stop-band tone compresses the passband).
 
 The CI run met the model and flow rows in a whole `signoff run`, and its planted model fault (the bit1 slice's tails on the bit0 gate) failed model_f3db at tt (7.6%) and ff_hot (4.4%).
 
 Stretch rows and figures that the specification does not hold:
 
-- THD at ss_cold, code 0, is -47.6 dBc against the stretch of -50 dBc. The row of -40 dBc is met. The ota HD3 there is -47.6 dBc against -47 dBc.
-- At 300 mVpp, code 0, the transistor THD at ss_cold is -23.4 dBc, where the model gives -38.3 dBc and where tt and ff_hot read -48.2 and -57.8 dBc (sweeps). The integrators clip there (note Model THD above 200 mVpp at ss_cold), so the filter has no margin above 200 mVpp at ss_cold.
-- A 500 kHz tone of the in-band amplitude compresses G_in: with 200 mVpp of each tone at the source the 10 kHz gain falls by 1.31 dB at ss_cold, and the 10 kHz THD is -37.9 dBc at tt and -28.1 dBc at ss_cold. The passband gain of one tone is within 0.015 dB of 0 dB at every corner.
+- THD at ss_cold, code 0, is -47.7 dBc against the stretch of -50 dBc. The row of -40 dBc is met. The ota HD3 there is -47.6 dBc against -47 dBc.
+- At 300 mVpp, code 0, the transistor THD at ss_cold is -23.3 dBc, where the model gives -38.3 dBc and where tt and ff_hot read -48.3 and -57.8 dBc (sweeps). The integrators clip there (note Model THD above 200 mVpp at ss_cold), so the filter has no margin above 200 mVpp at ss_cold.
 - The drawn `ota` takes 1.84 times its area budget, and its tail top devices sit at the ends of the input row, so the degeneration source nets carry 27 to 59 fF where design review R18 estimated 13 fF. A rework that put them beside their pair and reached 56,170 um2 was not taken, because the filter's runs failed with it for a cause not yet found.
 - The swap lags by 3.8 ns at ss_cold, code 31, against the 3 ns it was sized for.
 - The comparator's threshold with offset is about 4.2 mV at 3 sigma against the 3 mV of the plan.
-- The buffer's degenerated DDA pairs nearly double its output noise (41 uVrms against 22.6) and hold its GBW at 4.9 to 8.5 MHz over the crossings, against the plan's 10 MHz.
+- The buffer's degenerated DDA pairs hold its GBW at 5.0 to 7.9 MHz at the three corners (CI), against the plan's 10 MHz. Its output noise is 33 to 35 uVrms with an ideal bias (cells/buffer/README.md).
+- Over mismatch at ss_cold the chain's THD reaches -40.02 dBc at code 0, set by node B (-40.3 dBc in that sample), where the row is -40 dBc. The integrators' distortion over mismatch has not been analysed yet.
 - The trip point of the power-up boost in `bias` over mismatch has not been run.
 - The stop band beyond the zero is held at about 30 dB by the biquad's own floor (see The model).

@@ -1,6 +1,86 @@
 # Earlier sign-off runs
 
-This page keeps the whole `.ci/run` times and sign-off costs of the commits before the drawn-filter review, moved here from the README. The README gives the current figures.
+This page keeps the whole `.ci/run` times, sign-off costs and results of earlier commits, moved here from the README. The README gives the current figures.
+
+## Sign-off cost from b9ea1be to 579651f
+
+The decks of the filter's sign-off in the CI run on b9ea1be spent the following, from the `rusage` of each deck (`python3 tools/cost_table.py build/signoff/kaupass`). Time points and Newton iterations do not depend on the machine's speed.
+
+| bench | runs | decks | time points | Newton iterations | run minutes |
+|---|---|---|---|---|---|
+| flow | 1 | no ngspice deck |  |  |  |
+| function | 3 | 12 | 158,554 | 427,275 | 25.8 |
+| idd | 1 | 4 | 25,908 | 70,443 | 3.4 |
+| logic | 1 | no ngspice deck |  |  |  |
+| model | 3 | 17 | 40,129 | 80,237 | 2.3 |
+| ota | 3 | 3 | 12,024 | 24,043 | 3.1 |
+| stability | 3 | 3 | 0 | 0 | 2.7 |
+| startup | 3 | 3 | 16,136 | 40,894 | 6.9 |
+| thd | 18 | 18 | 167,019 | 463,362 | 23.7 |
+| trim | 9 | 48 | 243,424 | 665,091 | 44.2 |
+| total | 45 | 108 | 663,194 | 1,771,345 | 112.2 |
+
+The trim bench used to run each corner's part at 27, -40 and 125 C as three trims. It now trims once at 27 C and measures the same part at the three temperatures:
+
+| trim bench | runs | decks | time points | Newton iterations | run minutes |
+|---|---|---|---|---|---|
+| before, CI run on 0580f15 | 15 | 66 | 376,922 | 1,026,307 | 65.1 |
+| after, CI run on b9ea1be | 9 | 48 | 243,424 | 665,091 | 44.2 |
+
+Every deck that starts from an operating point now settles it by 100 us of transient, which costs about 11 s of a count transient. The function bench runs a single tone and then both tones in one transient, 312 us against 193 us, and the idd bench trims first to find the tester's code.
+
+| machine | commit | whole `.ci/run` | of which the filter's spec check | verdict |
+|---|---|---|---|---|
+| 8 cores | b9ea1be | 23 min 22 s | 1,050 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 2 cores (`taskset -c 0,1`) | b9ea1be | 61 min 4 s | 3,253 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 8 cores | b13458f | 25 min 8 s | 1,152 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+| 8 cores | 579651f | 26 min 7 s | 1,262 s | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
+
+All four ran on clean clones with an empty HOME, one after the other, with no other simulation beside them, and gave the same figures in every row of the results table. The 2-core run spent 104.9 run-minutes. b13458f differs from b9ea1be in the THD post script, which now also holds the deck's node common modes within 100 mV of vcm, in its tests and in documents; its run spent 123.9 run-minutes for the same time points. 579651f moves the framed count's check against the ring into one helper shared by the count transients and the sequence bench; its run spent 142.3 run-minutes for the same time points.
+
+## Results on b9ea1be
+
+Every figure below comes from `.ci/run` on a clean clone of commit b9ea1be on 2026-12-25, on 8 cores with an empty HOME, which ended with exit code 0 after 23 min 22 s. `ota` and `capbank` ended in SIGNOFF PASS, and the filter in SIGNOFF OPEN: it passed 38 of its 40 spec items, and the two that failed are the open rows `function_compression` and `function_thd_two_tone` of signoff/pending. Its three planted faults were caught. `ota` and `capbank` were simulated extracted, every other cell from its schematic, and the last column says which of the two drawn cells a row's runs held, read from the netlist of each run. Each corner's part is trimmed once at 27 C and measured with that code at 27, -40 and 125 C. In the model rows the model filter replaces the four `ota` cells. The table is printed by `python3 tools/results_table.py build/signoff/kaupass` from that run's folders.
+
+| row | limit | tt | ss_cold | ff_hot | simulated with |
+|---|---|---|---|---|---|
+| trimmed code at 27 C |  | 15 | 28 | 4 | ota extracted, capbank extracted |
+| f3db at 27 C (kHz) | 95 to 105 | 99.45 | 98.78 | 99.85 | ota extracted, capbank extracted |
+| f3db at -40 C with the 27 C code (kHz) | 85 to 115 | 102.24 | 100.63 | 102.74 | ota extracted, capbank extracted |
+| f3db at 125 C with the 27 C code (kHz) | 85 to 115 | 93.94 | 94.01 | 94.42 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, 27 C (dB) | at least 30 | 63.3 | 63.9 | 61.7 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, -40 C (dB) | at least 30 | 51.7 | 56.1 | 50.7 | ota extracted, capbank extracted |
+| attenuation at 500 kHz, 125 C (dB) | at least 30 | 50.1 | 50.2 | 51.0 | ota extracted, capbank extracted |
+| output noise, 27 C (uVrms) | at most 120 | 81.6 | 76.1 | 86.8 | ota extracted, capbank extracted |
+| output noise, -40 C (uVrms) | at most 120 | 72.1 | 67.2 | 77.1 | ota extracted, capbank extracted |
+| output noise, 125 C (uVrms) | at most 120 | 96.0 | 89.7 | 101.6 | ota extracted, capbank extracted |
+| pole error, 27 C (%) | at most 2 | 0.40 | 0.24 | 0.49 | ota extracted, capbank extracted |
+| pole error, -40 C (%) | at most 2 | 0.39 | 0.11 | 0.52 | ota extracted, capbank extracted |
+| pole error, 125 C (%) | at most 2 | 0.36 | 0.16 | 0.45 | ota extracted, capbank extracted |
+| test-mode ring growth over the count, 27 C | 1 to 1.5 | 1.25 | 1.16 | 1.39 | ota extracted, capbank extracted |
+| THD, code 0 (dBc) | at most -40 | -57.0 | -47.6 | -65.0 | ota extracted, capbank extracted |
+| THD, code 31 (dBc) | at most -40 | -62.8 | -53.2 | -71.5 | ota extracted, capbank extracted |
+| passband gain at 10 kHz, held samples (dB) | -0.5 to 0.5 | -0.006 | -0.009 | -0.014 | ota extracted, capbank extracted |
+| 500 kHz rejection, whole chain (dB) | at least 30 | 56.7 | 45.3 | 49.3 | ota extracted, capbank extracted |
+| 10 kHz gain change under a 500 kHz tone (dB) | -0.5 to 0.5 | -0.30 | -1.31 | -0.06 | ota extracted, capbank extracted |
+| 10 kHz THD with a 500 kHz tone (dBc) | at most -40 | -37.9 | -28.1 | -64.5 | ota extracted, capbank extracted |
+| supply current (uA) | at most 700 | 224.1 | no figure | no figure | ota extracted, capbank extracted |
+| buffer differential phase margin (deg) | at least 60 | 74.8 | 75.6 | 74.8 | ota extracted, capbank extracted |
+| buffer common-mode phase margin (deg) | at least 45 | 64.9 | 68.3 | 62.7 | ota extracted, capbank extracted |
+| core common-mode phase margin (deg) | at least 45 | 65.6 | 70.3 | 61.9 | ota extracted, capbank extracted |
+| beta-multiplier current after a 10 us ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
+| beta-multiplier current after a 1 ms ramp (uA) | at least 1 | 3.97 | 2.86 | 5.69 | ota extracted |
+| ota HD3, code 0 (dBc) | at most -47 | -54.5 | -47.6 | -59.8 | ota extracted |
+| ota second pole (MHz) | at least 40 | 56.8 | 41.4 | 65.8 | ota extracted |
+| ota DC gain (dB) | at least 60 | 66.8 | 66.0 | 64.4 | ota extracted |
+| ota excess phase at 92.7 kHz (deg) | -0.15 to 0.15 | -0.087 | -0.092 | -0.076 | ota extracted |
+| ota Gm against (30 + code) (%) | at most 1 | 0.26 | 0.91 | 0.69 | ota extracted |
+| model's trimmed code |  | 15 | 27 | 6 | ota extracted, capbank extracted |
+| model filter f3db at that code (kHz) |  | 99.86 | 99.86 | 100.37 | ota extracted, capbank extracted |
+| transistor filter f3db at that code (kHz) |  | 99.45 | 98.80 | 99.74 | ota extracted, capbank extracted |
+| model f3db error (%) | at most 3 | 0.42 | 1.07 | 0.62 | ota extracted, capbank extracted |
+
+Over the six mismatch samples at tt the trim gives f3db of 98.36 to 100.91 kHz, attenuation at 500 kHz of at least 57.0 dB, pole errors of 0.07 to 0.50% and a ring growth of 1.23 to 1.28, and THD over the samples is -47.7 to -54.1 dBc at code 0 and -48.5 to -56.8 dBc at code 31. The supply current is judged at tt only, at the tester's code (15). The passband gain is read from the ADC's held samples of one 10 kHz tone of 200 mVpp. The two-tone rows read the buffer output with a 500 kHz tone of the same level added. The counter's flow rows ran once, with no corner: 0 violations, a setup slack of 23.336 ns at the slow corner and a hold slack of 0.113 ns at the fast corner, both with a 5% derate.
 
 ## Sign-off cost up to 798463b
 

@@ -17,9 +17,9 @@ The fast and hot crossing at 27 C is the case of design review R12, and the ff, 
 
 The target runs `signoff sim runs/crossings.toml BENCH --corner C` for the trim bench at the four crossings at 27 C, the THD deck at ff, 1.62 V, res and cap low, 125 C, and the benches ota, startup, stability, comparator and buffer at the eight corners of runs/crossings.toml, and leaves one log each in build/crossings/.
 
-The trim and THD figures below are from `make crossings CROSSING_BENCHES= CROSSING_JOBS=3` on commit 37521ce on 2026-12-25, in a clean checkout of that commit. Two of its trim runs (ff_low_1v62_27 and ss_low_1v62_27) failed, because their count decks at 125 C settled with node A 29.5 and 26.7 mV above vcm, beyond the 25 mV that the operating-point check then allowed. They were run again by `make crossings CROSSING_BENCHES= THD_CROSSINGS= TRIM_CROSSINGS="ff_low_1v62_27 ss_low_1v62_27"` on commit a5d0e7a, which allows 100 mV and changes nothing else. The four trim runs spent 39.1 run-minutes. The THD run on 37521ce read its samples with the post script of that commit, which did not yet check how the operating point was found; the deck settled it by `optran`.
+The trim, THD, stability, comparator and buffer figures below are from `make crossings CROSSING_BENCHES="stability comparator buffer" CROSSING_JOBS=6` on commit 67efa0c on 2026-12-26, in a clean clone, after the buffer change of 4c742b3 (doc/failures/buffer-mismatch-cold.md). Its 29 runs took 23 min 28 s and every run finished; the buffer runs miss only their stretch row of GBW. The stability bench breaks the core common-mode loops at the DDA sense gates (doc/failures/core-cm-margin-wrap.md).
 
-The stability column is from `make crossings CROSSING_BENCHES=stability TRIM_CROSSINGS= THD_CROSSINGS=` on commit 31338a1 on 2026-12-25, in a clean checkout, with the core common-mode loops broken at the DDA sense gates (doc/failures/core-cm-margin-wrap.md). The other block bench figures further down are older. They ran on commit 8126805 on 2026-12-25, on six cores beside a CI run; three stability runs (ff_low_1v62_125, ff_low_1v62_27, ss_low_1v62_m40) were run again on 5fdb3e3, because the bias netlist had been rebuilt with another change, since reverted, while they ran. The eight start-up runs were run again on commit e9825dc on 2026-12-25, by `make crossings CROSSING_BENCHES=startup`, after the fix of doc/failures/startup-deck-stall.md; the start-up column gives those runs.
+The `ota` and start-up figures are older, since neither bench holds the buffer. The `ota` runs ran on commit 8126805 on 2026-12-25. The eight start-up runs ran on commit e9825dc on 2026-12-25, by `make crossings CROSSING_BENCHES=startup`, after the fix of doc/failures/startup-deck-stall.md.
 
 ## Results
 
@@ -27,18 +27,18 @@ Trim bench, trimmed at 27 C and measured with that code at each temperature:
 
 | crossing at 27 C | code | check count | temperature (C) | f3db (kHz) | Q | fz (kHz) | 500 kHz (dB) | noise (uVrms) | pole error (%) | ring growth | node A CM (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, res and cap high | 28 | 1391 | 27 | 98.78 | 0.798 | 501.1 | 63.9 | 76.1 | 0.24 | 1.16 | 4.7 |
-| | | | -40 | 100.63 | 0.797 | 510.5 | 56.1 | 67.2 | 0.11 | 1.16 | -7.5 |
-| | | | 125 | 94.01 | 0.797 | 477.0 | 50.2 | 89.7 | 0.16 | 1.11 | 21.9 |
-| ff, 1.62 V, res and cap low | 5 | 1377 | 27 | 100.00 | 0.801 | 507.1 | 60.1 | 85.4 | 0.44 | 1.35 | 10.0 |
-| | | | -40 | 102.58 | 0.801 | 520.8 | 50.9 | 75.3 | 0.49 | 1.36 | -2.5 |
-| | | | 125 | 94.71 | 0.798 | 481.1 | 52.1 | 100.1 | 0.19 | 1.13 | 29.5 |
-| ss, 1.62 V, res and cap low | 4 | 1381 | 27 | 99.75 | 0.801 | 505.9 | 61.8 | 83.4 | 0.38 | 1.38 | 8.4 |
-| | | | -40 | 101.71 | 0.801 | 516.2 | 53.0 | 73.6 | 0.33 | 1.39 | -5.0 |
-| | | | 125 | 94.93 | 0.800 | 482.0 | 52.6 | 98.3 | 0.33 | 1.25 | 26.7 |
-| ff, 1.98 V, res and cap high | 28 | 1386 | 27 | 99.10 | 0.798 | 502.3 | 63.1 | 79.1 | 0.35 | 1.15 | 6.7 |
-| | | | -40 | 101.94 | 0.799 | 516.9 | 52.3 | 70.4 | 0.30 | 1.16 | -3.1 |
-| | | | 125 | 93.53 | 0.798 | 474.1 | 49.3 | 92.3 | 0.26 | 1.13 | 21.6 |
+| ss, 1.62 V, res and cap high | 28 | 1391 | 27 | 98.77 | 0.798 | 501.1 | 63.9 | 71.8 | 0.26 | 1.16 | 4.7 |
+| | | | -40 | 100.63 | 0.798 | 510.5 | 56.1 | 63.0 | 0.14 | 1.16 | -7.5 |
+| | | | 125 | 94.01 | 0.797 | 477.0 | 50.2 | 84.9 | 0.18 | 1.11 | 21.9 |
+| ff, 1.62 V, res and cap low | 5 | 1377 | 27 | 100.00 | 0.801 | 507.1 | 60.1 | 82.3 | 0.46 | 1.35 | 10.0 |
+| | | | -40 | 102.58 | 0.802 | 520.8 | 50.9 | 72.2 | 0.43 | 1.36 | -2.5 |
+| | | | 125 | 94.70 | 0.798 | 481.1 | 52.1 | 96.4 | 0.28 | 1.13 | 29.5 |
+| ss, 1.62 V, res and cap low | 4 | 1382 | 27 | 99.75 | 0.801 | 505.9 | 61.8 | 79.7 | 0.34 | 1.38 | 8.4 |
+| | | | -40 | 101.70 | 0.801 | 516.2 | 53.0 | 69.9 | 0.29 | 1.39 | -5.0 |
+| | | | 125 | 94.92 | 0.800 | 482.0 | 52.6 | 93.9 | 0.35 | 1.25 | 26.7 |
+| ff, 1.98 V, res and cap high | 28 | 1387 | 27 | 99.09 | 0.799 | 502.3 | 63.1 | 75.2 | 0.29 | 1.15 | 6.7 |
+| | | | -40 | 101.94 | 0.799 | 516.9 | 52.3 | 66.5 | 0.38 | 1.16 | -3.1 |
+| | | | 125 | 93.53 | 0.798 | 474.1 | 49.3 | 88.0 | 0.26 | 1.13 | 21.6 |
 
 Node A CM is the common mode of node A against vcm at the AC deck's operating point; node B reads within 0.2 mV of it.
 
@@ -46,10 +46,10 @@ THD deck at ff, 1.62 V, res and cap low, 125 C (design review R20), from the ADC
 
 | code | THD (dBc) | held samples (mVpp) | node A CM (mV) |
 |---|---|---|---|
-| 0 | -62.0 | 199.5 | 24.9 |
-| 31 | -67.0 | 198.8 | 33.7 |
+| 0 | -61.4 | 198.6 | 24.9 |
+| 31 | -65.4 | 197.8 | 33.7 |
 
-At this crossing the PMOS cascode has the least headroom, and the output swings on top of it. At 200 mVpp the THD row of -40 dBc is met with more than 20 dB to spare at both codes, as a run on 798463b found.
+At this crossing the PMOS cascode has the least headroom, and the output swings on top of it. At 200 mVpp the THD row of -40 dBc is met with more than 20 dB to spare at both codes.
 
 Block bench of `ota` (code 14 unless named):
 
@@ -68,27 +68,27 @@ Bias start-up, stability, comparator and buffer:
 
 | crossing | beta-multiplier current, 10 us / 1 ms ramp (uA) | buffer PM DM / CM (deg) | core CM PM (deg) | comparator frequency (kHz) / threshold (mV) | buffer GBW (MHz) / settling (ns) |
 |---|---|---|---|---|---|
-| ss_high_1v62_m40 | 2.86 / 2.86 | 75.6 / 68.3 | 70.3 | 92.73 / 0.89 | 5.75 / 136 |
-| ss_high_1v62_27 | 3.40 / 3.40 | 75.6 / 67.6 | 67.6 | 92.72 / 1.02 | 5.40 / 141 |
-| ff_low_1v62_125 | 5.39 / 5.39 | 73.9 / 62.6 | 63.4 | 92.73 / 2.20 | 6.94 / 100 |
-| ff_low_1v62_27 | 4.43 / 4.43 | 72.6 / 61.6 | 63.6 | 92.73 / 1.35 | 7.79 / 91 |
-| ss_low_1v62_m40 | 3.85 / 3.85 | 73.9 / 65.7 | 68.7 | 92.73 / 0.89 | 8.52 / 92 |
-| ss_low_1v62_27 | 4.55 / 4.55 | 73.4 / 64.6 | 66.1 | 92.73 / 1.01 | 7.97 / 93 |
-| ff_high_1v98_125 | 4.28 / 4.28 | 77.4 / 67.2 | 63.4 | 92.73 / 1.99 | 4.87 / 146 |
-| ff_high_1v98_27 | 3.55 / 3.55 | 76.3 / 65.9 | 64.6 | 92.73 / 1.44 | 5.48 / 130 |
+| ss_high_1v62_m40 | 2.86 / 2.86 | 76.2 / 63.9 | 70.3 | 92.73 / 0.89 | 5.59 / 132 |
+| ss_high_1v62_27 | 3.40 / 3.40 | 76.0 / 62.5 | 67.6 | 92.72 / 1.02 | 5.30 / 137 |
+| ff_low_1v62_125 | 5.39 / 5.39 | 74.5 / 57.8 | 63.4 | 92.73 / 2.19 | 6.86 / 96 |
+| ff_low_1v62_27 | 4.43 / 4.43 | 72.7 / 51.8 | 63.6 | 92.73 / 1.35 | 7.76 / 118 |
+| ss_low_1v62_m40 | 3.85 / 3.85 | 74.4 / 59.6 | 68.7 | 92.74 / 0.89 | 8.56 / 84 |
+| ss_low_1v62_27 | 4.55 / 4.55 | 73.6 / 59.3 | 66.1 | 92.73 / 1.01 | 8.10 / 84 |
+| ff_high_1v98_125 | 4.28 / 4.28 | 78.5 / 60.6 | 63.4 | 92.73 / 1.99 | 4.59 / 151 |
+| ff_high_1v98_27 | 3.55 / 3.55 | 76.8 / 57.4 | 64.6 | 92.73 / 1.44 | 5.23 / 133 |
 
 ## What the figures show
 
-- The trim holds f3db within 98.8 to 100.0 kHz at 27 C at every crossing, and within 93.5 to 102.6 kHz at -40 and 125 C with the same code, inside the drift limits of 85 to 115 kHz and the stretch of 92 to 108 kHz. The pole error stays under 0.5%.
+- The trim holds f3db within 98.77 to 100.00 kHz at 27 C at every crossing, and within 93.5 to 102.6 kHz at -40 and 125 C with the same code, inside the drift limits of 85 to 115 kHz and the stretch of 92 to 108 kHz. The pole error stays under 0.5%.
 - The test-mode ring grows by 1.11 to 1.39 times over the count at every crossing and temperature, inside the 1 to 1.5 of design review R2. The growth is largest with res and cap low at 27 and -40 C.
-- R12 is mended: at ff, 1.62 V, res and cap low, 27 C the check count at code 5 reads 1377, where the first circuit read nine periods (1568), and the pole error is 0.44% against 10.6%.
+- R12 is mended: at ff, 1.62 V, res and cap low, 27 C the check count at code 5 reads 1377, where the first circuit read nine periods (1568), and the pole error is 0.46% against 10.6%.
 - R13 is mended: at ff, 1.98 V, 125 C, res and cap high the fit gives fp 86.9 kHz, Q 0.798 and fz 474 kHz.
 - At ss, 1.62 V, res and cap high the AC and noise deck first failed at both temperatures: its operating point was not found (doc/failures/small-signal-operating-point.md). The sign-off's ss_cold corner is the same crossing at -40 C and failed the same way in a CI run. The deck now settles its operating point by 100 us of transient at full supply, and every other deck of the filter that starts from an operating point does the same.
 - The `ota` DC gain is 52.4 dB at ff, 1.62 V, 125 C, against the 60 dB of its row, with the output common mode 30 mV above vcm. The cause is the folded cascode's headroom at 1.62 V and 125 C: the PMOS cascode has 48 mV above its saturation voltage and the sink stack 60 mV. Rebalancing the cascode biases reached 58.5 dB at best (doc/failures/ota-gain-low-supply-hot.md). The row is on the pending list.
 - The bias start-up bench first did not finish its 1.05 ms transient within signoff's 30 minutes at either fast crossing at 27 C. Its steps fell to tens of picoseconds while a supply was below about 0.35 V, cut by Newton's 1 uV node tolerance (doc/failures/startup-deck-stall.md). With the deck's tolerance at 100 uV the start-up runs at all eight crossings were run again, and the beta-multiplier starts at each of them.
-- The core common-mode loops, broken at the DDA sense gates, keep 63.4 to 70.3 degrees at every crossing, and the buffer's loops at least 72.6 and 61.6 degrees.
+- The core common-mode loops, broken at the DDA sense gates, keep 63.4 to 70.3 degrees at every crossing, and the buffer's loops at least 72.7 and 51.8 degrees, the common-mode loop least at ff, 1.62 V, 27 C.
 - The swap lag at code 31 reaches 3.8 ns at the slow and cold crossings, against the 3 ns that the swap was sized for. No row holds it.
-- The buffer's GBW is 4.9 to 8.5 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 146 ns.
+- The buffer's GBW is 4.6 to 8.6 MHz against the plan's 10 MHz target (a stretch row of this configuration only), and its settling stays within 151 ns.
 - The comparator squares the ring at its own frequency everywhere, with a trip point of 0.9 to 2.2 mV.
 
 The rows missed here that the specification does not set at these corners are the project's own. Those that stay open are on signoff/pending.

@@ -17,21 +17,23 @@ The target runs `signoff sim runs/model_sweeps.toml BENCH --corner C` for each o
 - `model_drift` failed at all three corners after fitting the model at every temperature, with `KeyError: 27.0`. The bench trims the model at 27 C, and the 5 C grid from -40 C does not hold 27 C, so no fit existed at the trim temperature. It wrote no drift, fit or count tables and printed no figures.
 - `tools/collect_records.py` then stopped at the first log without a figure line (the failed `model_drift` at ff_hot), so the run wrote nothing into doc/runs/model/.
 
-The other ten runs finished, and their figures below are the figure lines they printed and the tables in their folders under build/model-sweeps/. Commit 91ae993 adds 27 C to the drift grid and makes the collector read figure lines that carry run parameters. The collector of f815f49 would have stopped at the `thd` logs too, whose figure lines carry the run's code and tone.
+The other ten runs finished and printed their figures. Commit 91ae993 adds 27 C to the drift grid and makes the collector read figure lines that carry run parameters. The collector of f815f49 would have stopped at the `thd` logs too, whose figure lines carry the run's code and tone.
 
-The target was then run again, whole, by `make model-sweeps SWEEP_JOBS=5` on commit 91ae993 on 2026-12-25, in a second clone of the repository on the same machine, with a clean tree at the start. It took 17 min 26 s, every run finished, and the collector wrote the records (doc/runs/model/). The ten runs that had finished on f815f49 wrote the same tables there, line for line, so every figure of those runs below holds for both commits. The drift and count figures are from the run on 91ae993.
+The target was then run again, whole, by `make model-sweeps SWEEP_JOBS=5` on commit 91ae993 on 2026-12-25, in a second clone of the repository on the same machine, with a clean tree at the start. It took 17 min 26 s, every run finished, and the collector wrote the records (doc/runs/model/). The ten runs that had finished on f815f49 wrote the same tables there, line for line, so every figure of those runs below holds for both commits.
+
+After the buffer was changed on 4c742b3, the target was run a third time, whole, by `make model-sweeps SWEEP_JOBS=4` on commit 67efa0c on 2026-12-26, in a clean clone, and every run finished. The model's runs hold no buffer, and their tables (drift, counts, fits, THD and stop band) came out line for line as on 91ae993. The transistor runs, `thd` and `response`, changed. doc/runs/model/ now holds the records of the run on 67efa0c, and every figure below is from it.
 
 ## Results
 
 ### Drift
 
-From the run on 91ae993, f3db of the model filter at the model's own 27 C code, with the model fitted again at every temperature, against the transistor sign-off (CI run on 0580f15) at its own code:
+f3db of the model filter at the model's own 27 C code, with the model fitted again at every temperature, against the transistor sign-off (CI run on 67efa0c) at its own code:
 
 | corner | model's code | sign-off's code | model at -40, 27 and 125 C (kHz) | sign-off at -40, 27 and 125 C (kHz) |
 |---|---|---|---|---|
-| tt | 15 | 15 | 102.46, 99.86, 94.53 | 102.24, 99.45, 93.94 |
-| ss_cold | 29 | 28 | 103.32, 101.22, 96.22 | 100.63, 98.78, 94.01 |
-| ff_hot | 4 | 4 | 103.30, 100.37, 94.77 | 102.74, 99.85, 94.42 |
+| tt | 15 | 15 | 102.46, 99.86, 94.53 | 102.22, 99.44, 93.94 |
+| ss_cold | 29 | 28 | 103.32, 101.22, 96.22 | 100.63, 98.77, 94.01 |
+| ff_hot | 4 | 4 | 103.30, 100.37, 94.77 | 102.73, 99.84, 94.42 |
 
 - f3db falls steadily with temperature at every corner and stays inside the specification's drift row (85 to 115 kHz) and its stretch (92 to 108 kHz).
 - Where the model's code is the sign-off's (tt and ff_hot), the model reads 0.2 to 0.6% above the transistors at all three temperatures.
@@ -40,7 +42,7 @@ From the run on 91ae993, f3db of the model filter at the model's own 27 C code, 
 
 ### Counts
 
-From the run on 91ae993, the model's tester count at 27 C, against the transistor trim bench's counts at the fit codes (record Reference counts, Results):
+The model's tester count at 27 C, against the transistor trim bench's counts at the fit codes (record Reference counts, Results):
 
 | corner | model at codes 6 and 25 | transistors at codes 6 and 25 | fitted code, model and transistors | model at codes 0 and 31 |
 |---|---|---|---|---|
@@ -73,13 +75,13 @@ The sign-off's THD deck (whole chain, THD from the ADC's held samples) at a 300 
 
 | corner | transistor THD (dBc) | held samples (mVpp) | model at 300 mVpp (dBc) | model minus transistor (dB) |
 |---|---|---|---|---|
-| tt | -48.20 | 301.1 | -49.01 | -0.8 |
-| ss_cold | -23.37 | 279.4 | -38.27 | -14.9 |
-| ff_hot | -57.75 | 299.7 | -57.90 | -0.2 |
+| tt | -48.33 | 300.4 | -49.01 | -0.7 |
+| ss_cold | -23.31 | 277.1 | -38.27 | -15.0 |
+| ff_hot | -57.80 | 298.8 | -57.90 | -0.1 |
 
-At 200 mVpp, code 0, the model lies within 1.7 dB of the sign-off's THD rows (-57.1, -47.6 and -65.0 dBc in the CI run on 0580f15).
+The deck settled its operating point by 100 us of transient at full supply, with node A's common mode at +7.7, -5.2 and +24.4 mV from vcm at tt, ss_cold and ff_hot. At 200 mVpp, code 0, the model lies within 1.8 dB of the sign-off's THD rows (-57.2, -47.7 and -65.0 dBc in the CI run on 67efa0c).
 
-The ss_cold figure is far from the model. The operating point of that deck was found by source stepping after both gmin stepping methods had failed, and at tt and ff_hot by true gmin stepping. The note Model THD above 200 mVpp at ss_cold traces the difference to the integrators, whose degenerated slices steer their whole tail current at about 150 mV peak at 1.62 V, -40 C and code 0. The model, with only a cubic term fitted at 100 mV peak, does not follow that clipping, so its THD curve at ss_cold holds up to 200 mVpp only.
+The ss_cold figure is far from the model. The note Model THD above 200 mVpp at ss_cold traces the difference to the integrators, whose degenerated slices steer their whole tail current at about 150 mV peak at 1.62 V, -40 C and code 0. The model, with only a cubic term fitted at 100 mV peak, does not follow that clipping, so its THD curve at ss_cold holds up to 200 mVpp only.
 
 ### Stop band
 
@@ -105,11 +107,11 @@ Every minimum lies at the top of the band (2.38 MHz), where the biquad flattens 
 
 | code | f3db (kHz) | deepest point of the notch | gain at 2 MHz (dB) |
 |---|---|---|---|
-| 0 | 66.2 | -77.0 dB at 336 kHz | -29.9 |
+| 0 | 66.20 | -77.1 dB at 336 kHz | -29.9 |
 | 14 | 97.15 | -57.7 dB at 502 kHz | -30.2 |
 | 31 | 134.62 | -56.5 dB at 670 kHz | -30.8 |
 
-The output noise at code 14 is 81.75 uVrms from 100 Hz to 200 kHz.
+The output noise at code 14 is 78.07 uVrms from 100 Hz to 200 kHz.
 
 ### Failures
 
@@ -119,3 +121,4 @@ The output noise at code 14 is 81.75 uVrms from 100 Hz to 200 kHz.
 | `tools/collect_records.py` | f815f49 | | stopped at the failed `model_drift` log, no records written |
 | every other run | f815f49 | | finished, figures printed |
 | every run and the collector | 91ae993 | tt, ss_cold, ff_hot | finished, records written |
+| every run and the collector | 67efa0c | tt, ss_cold, ff_hot | finished, records written |
