@@ -143,8 +143,9 @@ The THD bench holds 16 more runs than before, the eight samples of `thd_mismatch
 |---|---|---|---|---|---|
 | 8 cores | 67efa0c | 37 min 12 s | 1,770 s | 220.3 | SIGNOFF PASS on ota and capbank, SIGNOFF OPEN on kaupass, exit 0 |
 | 8 cores | a3ffcb4, before this change | 38 min 15 s | 1,754 s | 193.6 | the same |
+| 8 cores, another machine of the kind | 2b8e0d8, documents only after 67efa0c | 63 min 29 s | 2,880 s | 357.1 | the same |
 
-Both ran on 2026-12-26 on clean clones with an empty HOME, one after the other, with no other simulation beside them. The machine ran slower that day than on 2026-12-25, when the same decks of a3ffcb4 took 23 to 26 minutes on 579651f, b13458f and b9ea1be, whose code a3ffcb4 shares (112.2 to 142.3 run-minutes, doc/runs/ci-history.md). So neither run met the 30 minutes that the whole `.ci/run` must take on 8 cores. The 16 added THD runs fill cores that the trim runs leave idle, and the spec check took 16 s longer than before for 27% more run-minutes. No 2-core run has been made of this change.
+All three ran on 2026-12-26 on clean clones with an empty HOME, one after the other, with no other simulation beside them. The first two ran on one machine, which ran slower that day than on 2026-12-25, when the same decks of a3ffcb4 took 23 to 26 minutes on 579651f, b13458f and b9ea1be, whose code a3ffcb4 shares (112.2 to 142.3 run-minutes, doc/runs/ci-history.md). The run on 2b8e0d8 ran later on a new machine of the same kind, which took 1.6 times the run-minutes of the first for the same time points, and printed the same figure in every row of the results table. So none of the three met the 30 minutes that the whole `.ci/run` must take on 8 cores. The run folders' times show the runs starting in the order of the rows, so the 16 added THD runs, whose row comes last, fill cores that the function bench's long decks leave idle at the end: on the first machine the spec check took 16 s longer than before for 27% more run-minutes. No 2-core run has been made of this change.
 
 ## Use
 
