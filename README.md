@@ -188,7 +188,7 @@ The Python packages go into a virtual environment in build/venv, since a Debian 
 - With every cell from its schematic, the core common-mode loop of node A reads 40.5 degrees at tt, code 31, against 65.6 degrees with the extracted `ota`, which the sign-off simulates. The difference has not been traced (doc/failures/core-cm-margin-wrap.md).
 - The bias start-up deck needs Newton's node tolerance at 100 uV (doc/failures/startup-deck-stall.md). Without its start-up device the beta-multiplier still starts at ff_hot, by leakage at 125 C.
 - THD at ss_cold, code 0, is -47.7 dBc: the row (-40 dBc) is met, the stretch of -50 dBc is not. Above 200 mVpp the transistor filter clips at ss_cold (-23.3 dBc at 300 mVpp), and the model, with a cubic term only, does not follow it (doc/failures/model-thd-above-200mvpp.md).
-- Over mismatch at ss_cold the whole chain reaches -40.02 dBc of THD in one of its eight samples (code 0, sample 2), against -40 dBc. Node B itself reads -40.3 dBc in that sample, with HD2 and HD3 near -44 dBc each, so the margin now lies in the integrators, whose distortion over mismatch has not been analysed yet. The buffer alone stays at or below -51.1 dBc at every cold corner and crossing (doc/failures/buffer-mismatch-cold.md).
+- Over mismatch at ss_cold the whole chain reaches -40.02 dBc of THD in one of its eight samples (code 0, sample 2), against -40 dBc. Node B itself reads -40.3 dBc in that sample, with HD2 at -44.1 and HD3 at -43.2 dBc, so the margin now lies in the integrators, whose distortion over mismatch has not been analysed yet. The buffer alone stays at or below -51.1 dBc at every cold corner and crossing (doc/failures/buffer-mismatch-cold.md).
 - The swap lags by 3.8 ns at the slow and cold crossings at code 31, against the 3 ns it was sized for. The comparator's total threshold is about 4.2 mV at 3 sigma against the plan's 3 mV. The buffer's GBW is 4.6 to 8.6 MHz over the crossings, against the plan's 10 MHz. No row holds these.
 - Beyond the zero the stop band is held at about 30 dB by the biquad's own floor, 29.9 dB at the least between 500 kHz and 2.5 MHz on the model (doc/runs/model-sweeps.md).
 - The counter's hold slack at the fast corner is 0.113 ns, on the synchroniser's first flop into its second.
